@@ -1,0 +1,197 @@
+# ======================================================================
+# test_measure.py  waveform measurements against known answers
+# ======================================================================
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+import ctov_post  # noqa: E402
+import loop_post  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 1.2
+
+
+def square(time, edges_high, width):
+    return np.where(np.any([(time >= t) & (time < t + width) for t in edges_high], axis=0), VDD, 0.0)
+
+
+class EdgeTest(unittest.TestCase):
+
+    def test_rising_edge_interpolated(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        signal = np.array([0.0, 0.0, 1.2, 1.2])
+        self.assertAlmostEqual(measure.rising_edges(time, signal, 0.3)[0], 1.25)
+
+    def test_falling_edge_ignored(self):
+        time = np.array([0.0, 1.0, 2.0])
+        signal = np.array([1.2, 0.0, 0.0])
+        self.assertEqual(len(measure.rising_edges(time, signal, 0.6)), 0)
+
+
+class BitstreamTest(unittest.TestCase):
+
+    def setUp(self):
+        self.bits = [1, 1, 0, 1, 0, 1, 1, 1]
+        self.time = np.linspace(0, 40e-6, 40001)
+        strobes = [4e-6 * n + 2e-6 for n in range(len(self.bits))]
+        self.strobe = square(self.time, strobes, 125e-9)
+        # BS takes its new value at the strobe edge and holds for a cycle
+        self.bs = np.zeros_like(self.time)
+        for start, bit in zip(strobes, self.bits):
+            self.bs[self.time >= start] = bit * VDD
+
+    def test_bits_read_after_each_strobe(self):
+        bits, _ = measure.bitstream(self.time, self.bs, self.strobe, VDD)
+        self.assertEqual(list(bits), self.bits)
+
+    def test_mean_sign_and_scale(self):
+        self.assertAlmostEqual(measure.mean_fs([1, 1, 1, 0]), 0.5)
+        self.assertAlmostEqual(measure.mean_fs([0, 0, 0, 1]), -0.5)
+        self.assertAlmostEqual(measure.mean_fs(self.bits), 0.5)
+
+    def test_short_bitstream_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.window([1, 0, 1], 2, 4)
+
+    def test_empty_bitstream_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.mean_fs([])
+
+
+class SettlingTest(unittest.TestCase):
+
+    def step(self, tau, size):
+        time = np.linspace(0, 10e-6, 100001)
+        value = np.where(time < 1e-6, 0.0, size * (1 - np.exp(-(time - 1e-6) / tau)))
+        return time, value
+
+    def test_known_exponential(self):
+        for tau, expected in [(100e-9, 100 * np.exp(-10)), (200e-9, 100 * np.exp(-5))]:
+            time, value = self.step(tau, 0.03)
+            error = measure.settling_error_pct(time, value, 1e-6, 2e-6, 9.9e-6)
+            self.assertAlmostEqual(error, expected, delta=0.02 * expected)
+
+    def test_negative_step(self):
+        time, value = self.step(200e-9, -0.03)
+        error = measure.settling_error_pct(time, value, 1e-6, 2e-6, 9.9e-6)
+        self.assertAlmostEqual(error, 100 * np.exp(-5), delta=0.01)
+
+    def test_no_step_fails(self):
+        time = np.linspace(0, 1e-6, 11)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_error_pct(time, np.zeros(11), 0, 0.5e-6, 0.9e-6)
+
+    def test_sample_outside_fails(self):
+        time, value = self.step(100e-9, 0.03)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_error_pct(time, value, 1e-6, 2e-6, 20e-6)
+
+
+class InputTest(unittest.TestCase):
+
+    def test_missing_file(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata("/nonexistent/loop.dat", ["a"])
+
+    def test_garbled_file(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
+            handle.write("0 1\n1 garbage\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(handle.name, ["a"])
+        os.unlink(handle.name)
+
+    def test_wrong_column_count(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
+            handle.write("0 1 0 2\n1 1 1 2\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(handle.name, ["a"])
+        os.unlink(handle.name)
+
+    def test_missing_figure(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".log", delete=False) as handle:
+            handle.write("accel_fs = 0.25\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_figures(handle.name, ["warmup"])
+        os.unlink(handle.name)
+
+    def test_figure_not_a_number(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".log", delete=False) as handle:
+            handle.write("warmup = many\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_figures(handle.name, ["warmup"])
+        os.unlink(handle.name)
+
+
+class LoopPostTest(unittest.TestCase):
+    """A synthetic run: 4 warm-up and 8 counted cycles, DMOD low then high."""
+
+    def run_case(self, bits, accel):
+        cycles = len(bits)
+        time = np.linspace(0, 4e-6 * (cycles + 1), 4 * (cycles + 1) * 1000 + 1)
+        strobes = [4e-6 * n + 2e-6 for n in range(cycles)]
+        sense = [4e-6 * n + 1e-6 for n in range(cycles)]
+        bs = np.zeros_like(time)
+        for start, bit in zip(strobes, bits):
+            bs[time >= start] = bit * VDD
+        dmod = np.where(time >= 4e-6 * 6, VDD, 0.0)
+        vcmi = np.where(dmod > 0, 0.334, 0.331)
+        columns = [bs, square(time, strobes, 125e-9), dmod, square(time, sense, 1e-6),
+                   vcmi, np.zeros_like(time), np.zeros_like(time)]
+        with tempfile.TemporaryDirectory() as folder:
+            np.savetxt(os.path.join(folder, "loop.dat"),
+                       np.column_stack([x for column in columns for x in (time, column)]))
+            with open(os.path.join(folder, "run.log"), "w") as log:
+                log.write(f"accel_fs = {accel}\nwarmup = 4\ncounted = 8\n")
+            return loop_post.figures(folder, VDD)
+
+    def test_known_mean(self):
+        figures = self.run_case([0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 1, 1], 0.75)
+        self.assertAlmostEqual(figures["bs_mean_fs"], 0.75)
+        self.assertAlmostEqual(figures["mean_error_fs"], 0.0)
+        self.assertAlmostEqual(figures["vcmi_dmod_mv"], 3.0, delta=0.01)
+
+    def test_wrong_sign_is_an_error(self):
+        figures = self.run_case([0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 1, 1], -0.75)
+        self.assertAlmostEqual(figures["mean_error_fs"], 1.5)
+
+    def test_warmup_is_skipped(self):
+        figures = self.run_case([1, 1, 1, 1, 0, 0, 0, 1, 0, 0, 0, 0], -0.5)
+        self.assertAlmostEqual(figures["bs_mean_fs"], -0.75)
+
+
+class CtovPostTest(unittest.TestCase):
+
+    def write(self, folder, name, tau, size, t1b):
+        period = t1b + 3e-6
+        time = np.linspace(0, 3 * period, int(3 * period / 1e-9) + 1)
+        sense = [period * n + 1e-6 for n in range(3)]
+        vc = np.zeros_like(time)
+        for start in sense:
+            inside = (time >= start) & (time < start + t1b)
+            vc[inside] = size * (1 - np.exp(-(time[inside] - start) / tau))
+        columns = [0.33 + vc / 2, 0.33 - vc / 2, square(time, sense, t1b)]
+        np.savetxt(os.path.join(folder, name),
+                   np.column_stack([x for column in columns for x in (time, column)]))
+
+    def test_settling_and_gain(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "settle.dat", 200e-9, 0.034, 8e-6)
+            self.write(folder, "dmod_low.dat", 100e-9, 0.034, 1e-6)
+            self.write(folder, "dmod_high.dat", 100e-9, 0.0340034, 1e-6)
+            with open(os.path.join(folder, "run.log"), "w") as log:
+                log.write("cmis_ff = 20\n")
+            figures = ctov_post.figures(folder, VDD)
+        self.assertAlmostEqual(figures["error_pct"], 100 * np.exp(-5), delta=0.01)
+        self.assertEqual(figures["settled"], 0)
+        self.assertAlmostEqual(figures["gain_mv_per_ff"], 1.7, delta=0.01)
+        self.assertAlmostEqual(figures["dmod_shift_af"], 2.0, delta=0.05)
+
+
+if __name__ == "__main__":
+    unittest.main()
