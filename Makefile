@@ -2,61 +2,77 @@
 # Makefile  build, test and sign-off of argkmod
 # ======================================================================
 
-PYTHON  ?= python3
-BUILD   := build
-OSDI    := $(BUILD)/osdi/accel_sensor.osdi
-VVP     := $(BUILD)/logic/argkmod_cosim.vvp
-TBVVP   := $(BUILD)/logic/argkmod_phases_tb.vvp
-SYNTH   := $(BUILD)/logic/argkmod_digital.spice
-RTL     := rtl/argkmod_phases.sv rtl/argkmod_digital.sv
+PYTHON    ?= python3
+BUILD     := build
+LOGIC     := $(BUILD)/logic
+OSDI      := $(BUILD)/osdi/accel_sensor.osdi
+XSPICE    := $(LOGIC)/argkmod_digital_xspice.sp
+GENERIC   := $(LOGIC)/argkmod_digital_generic.json
+BENCHVVP  := $(LOGIC)/argkmod_phases_tb.vvp
+SYNTH_V   := $(LOGIC)/argkmod_digital_synth.v
+SYNTH_SP  := $(LOGIC)/argkmod_digital.spice
+RTL       := rtl/argkmod_phases.sv rtl/argkmod_digital.sv
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all osdi logic synth model check unit logic-test signoff test demo clean
+.PHONY: all osdi xspice synth model unit logic-bench logic-bench-gates \
+        check signoff test demo clean
 
-all: osdi logic synth
+all: osdi xspice synth
 
 # ---------------------------------------------------------------- sensor model
 osdi: $(OSDI)
 
 $(OSDI): bench/accel_sensor.va
-	@mkdir -p $(dir $@)
+	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# ---------------------------------------------------------------- logic
-logic: $(VVP)
+# ---------------------------------------------------------------- logic in the analog benches
+# argkmod_digital as generic gates, written as XSPICE digital primitives
+xspice: $(XSPICE)
 
-$(VVP): $(RTL) tb/argkmod_cosim.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s argkmod_cosim $^
+$(GENERIC): $(RTL) flow/generic.tcl
+	@mkdir -p $(@D)
+	yosys -q -l $(LOGIC)/generic.log -c flow/generic.tcl
 
-$(TBVVP): $(RTL) tb/argkmod_phases_tb.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s argkmod_phases_tb $^
+$(XSPICE): $(GENERIC) flow/xspice.py
+	$(PYTHON) flow/xspice.py $< $@
 
-logic-test: $(TBVVP)
-	vvp -n $(TBVVP)
+# ---------------------------------------------------------------- logic bench and synthesis
+$(BENCHVVP): $(RTL) tb/argkmod_phases_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s argkmod_phases_tb -o $@ $^
 
-synth: $(SYNTH)
+logic-bench: $(BENCHVVP)
+	vvp -n $<
 
-$(SYNTH): $(RTL) flow/synth.tcl
-	@mkdir -p $(dir $@)
-	yosys -q -c flow/synth.tcl
+synth: $(SYNTH_SP)
+
+$(SYNTH_V) $(SYNTH_SP) &: $(RTL) flow/synth.tcl
+	@mkdir -p $(LOGIC)
+	yosys -q -l $(LOGIC)/synth.log -c flow/synth.tcl
+
+logic-bench-gates: $(SYNTH_V)
+	iverilog -g2012 -gno-specify -s argkmod_phases_tb -o $(LOGIC)/argkmod_phases_tb_gates.vvp \
+	    $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v $< tb/argkmod_phases_tb.sv \
+	    2> $(LOGIC)/gates_build.log
+	vvp -n $(LOGIC)/argkmod_phases_tb_gates.vvp
 
 # ---------------------------------------------------------------- model
 model:
 	$(PYTHON) model/coefficients.py
 
 # ---------------------------------------------------------------- tests
-unit: osdi
+unit: osdi xspice
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-check: unit logic-test
+check: unit logic-bench
 
 signoff: all
 	signoff run signoff/argkmod.toml
 
 test: all check signoff
 
-# ---------------------------------------------------------------- demo
+# ---------------------------------------------------------------- main job
 demo: all
 	signoff sim signoff/argkmod.toml loop_typical --corner typical
 

@@ -1,0 +1,86 @@
+// ======================================================================
+// argkmod_digital.sv  logic top, phases and offset DAC selects
+// ======================================================================
+
+module argkmod_digital (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        COMP,
+    input  logic        MOD_EN,
+    input  logic        ODAC_PRESET,
+    input  logic [6:0]  ODAC_CODE,
+    output logic [10:0] phase,
+    output logic        BS,
+    output logic        BS_STB,
+    output logic        DMOD,
+    output logic [5:0]  selp,
+    output logic [5:0]  selpb,
+    output logic [5:0]  seln,
+    output logic [5:0]  selnb
+);
+
+    // ------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------
+    // Asserted at once, released on the second clock edge, so that the
+    // tick counter never sees a release inside its recovery window.
+    logic [1:0] reset_sync;
+    logic       rst_n;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_n = reset_sync[1];
+
+    // ------------------------------------------------------------------
+    // Phase generator
+    // ------------------------------------------------------------------
+    // Lines that are high in the safe state (m0, egp, egn, r1a) leave the
+    // block inverted, so that outputs held low, by an unpowered block or by
+    // a simulator before its first event, also put the readout in its safe
+    // state.
+    localparam logic [10:0] SAFE_HIGH = 11'b001_0110_0010;
+
+    logic [4:0]  tick;
+    logic [10:0] ph;
+
+    assign phase = ph ^ SAFE_HIGH;
+
+    argkmod_phases phases (
+        .CLK    (CLK),
+        .RST_N  (rst_n),
+        .COMP   (COMP),
+        .MOD_EN (MOD_EN),
+        .ph     (ph),
+        .tick   (tick),
+        .BS     (BS),
+        .BS_STB (BS_STB),
+        .DMOD   (DMOD)
+    );
+
+    // ------------------------------------------------------------------
+    // Offset DAC code, sign and magnitude
+    // ------------------------------------------------------------------
+    logic [6:0] code;
+
+    assign code = ODAC_PRESET ? ODAC_CODE : 7'd0;
+
+    // Select lines change only at the edge that starts tick 0, where the
+    // summing nodes are being reset and absorb the bottom-plate charge.
+    // A positive code cancels a positive mismatch at SENP through topn.
+    always_ff @(posedge CLK or negedge rst_n) begin
+        if (!rst_n) begin
+            selp <= 6'd0;
+            seln <= 6'd0;
+        end else if (tick == 5'd31) begin
+            selp <= code[6] ? code[5:0] : 6'd0;
+            seln <= code[6] ? 6'd0 : code[5:0];
+        end
+    end
+
+    assign selpb = ~selp;
+    assign selnb = ~seln;
+
+endmodule
