@@ -82,6 +82,24 @@ class SettlingTest(unittest.TestCase):
         error = measure.settling_error_pct(time, value, 1e-6, 2e-6, 9.9e-6)
         self.assertAlmostEqual(error, 100 * np.exp(-5), delta=0.01)
 
+    def test_drift_is_not_a_settling_error(self):
+        time, value = self.step(100e-9, 0.03)
+        drifting = value + np.where(time < 1e-6, 0.0, 100.0 * (time - 1e-6))
+        error = measure.settling_error_to_line_pct(time, drifting, 1e-6, 2e-6, 2.2e-6, 2.7e-6)
+        self.assertAlmostEqual(error, 100 * np.exp(-10), delta=0.001)
+
+    def test_slow_settling_is_flagged(self):
+        # the tail of a 200 ns step still moves, so the line takes up part of
+        # the error: the figure is too low, but far above 0.1%
+        slow = measure.settling_error_to_line_pct(*self.step(200e-9, 0.03), 1e-6, 2e-6, 2.2e-6, 2.7e-6)
+        self.assertGreater(slow, 0.2)
+        self.assertLess(slow, 100 * np.exp(-5))
+
+    def test_line_times_out_of_order_fail(self):
+        time, value = self.step(100e-9, 0.03)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_error_to_line_pct(time, value, 1e-6, 2.5e-6, 2.2e-6, 2.7e-6)
+
     def test_no_step_fails(self):
         time = np.linspace(0, 1e-6, 11)
         with self.assertRaises(measure.MeasureError):
@@ -131,7 +149,7 @@ class InputTest(unittest.TestCase):
 class LoopPostTest(unittest.TestCase):
     """A synthetic run: 4 warm-up and 8 counted cycles, DMOD low then high."""
 
-    def run_case(self, bits, accel):
+    def run_case(self, bits, accel, lost_from=None):
         cycles = len(bits)
         time = np.linspace(0, 4e-6 * (cycles + 1), 4 * (cycles + 1) * 1000 + 1)
         strobes = [4e-6 * n + 2e-6 for n in range(cycles)]
@@ -141,8 +159,12 @@ class LoopPostTest(unittest.TestCase):
             bs[time >= start] = bit * VDD
         dmod = np.where(time >= 4e-6 * 6, VDD, 0.0)
         vcmi = np.where(dmod > 0, 0.334, 0.331)
+        # lost is high in the operating point until the first sense phase
+        lost = np.where(time < 0.5e-6, VDD, 0.0)
+        if lost_from is not None:
+            lost[time >= lost_from] = VDD
         columns = [bs, square(time, strobes, 125e-9), dmod, square(time, sense, 1e-6),
-                   vcmi, np.zeros_like(time), np.zeros_like(time)]
+                   vcmi, np.zeros_like(time), lost]
         with tempfile.TemporaryDirectory() as folder:
             np.savetxt(os.path.join(folder, "loop.dat"),
                        np.column_stack([x for column in columns for x in (time, column)]))
@@ -155,6 +177,11 @@ class LoopPostTest(unittest.TestCase):
         self.assertAlmostEqual(figures["bs_mean_fs"], 0.75)
         self.assertAlmostEqual(figures["mean_error_fs"], 0.0)
         self.assertAlmostEqual(figures["vcmi_dmod_mv"], 3.0, delta=0.01)
+
+    def test_guard_trip_is_counted_after_start(self):
+        bits = [0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 1, 1]
+        self.assertEqual(self.run_case(bits, 0.75)["guard_trips"], 0)
+        self.assertEqual(self.run_case(bits, 0.75, lost_from=30e-6)["guard_trips"], 1)
 
     def test_wrong_sign_is_an_error(self):
         figures = self.run_case([0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 1, 1], -0.75)
@@ -179,16 +206,30 @@ class CtovPostTest(unittest.TestCase):
         np.savetxt(os.path.join(folder, name),
                    np.column_stack([x for column in columns for x in (time, column)]))
 
+    def test_slow_step_is_not_settled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "settle.dat", 300e-9, 0.034, 1.75e-6)
+            self.write(folder, "dmod_low.dat", 100e-9, 0.034, 1e-6)
+            self.write(folder, "dmod_high.dat", 100e-9, 0.034, 1e-6)
+            with open(os.path.join(folder, "run.log"), "w") as log:
+                log.write("cmis_ff = 20\n")
+            figures = ctov_post.figures(folder, VDD)
+        self.assertGreater(figures["error_pct"], 0.1)
+        self.assertEqual(figures["settled"], 0)
+
     def test_settling_and_gain(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.write(folder, "settle.dat", 200e-9, 0.034, 8e-6)
+            self.write(folder, "settle.dat", 100e-9, 0.034, 1.75e-6)
             self.write(folder, "dmod_low.dat", 100e-9, 0.034, 1e-6)
             self.write(folder, "dmod_high.dat", 100e-9, 0.0340034, 1e-6)
             with open(os.path.join(folder, "run.log"), "w") as log:
                 log.write("cmis_ff = 20\n")
             figures = ctov_post.figures(folder, VDD)
-        self.assertAlmostEqual(figures["error_pct"], 100 * np.exp(-5), delta=0.01)
-        self.assertEqual(figures["settled"], 0)
+        # the tail from 1.1 us still holds e^-11 of the step, part of which
+        # the fitted line takes up, so the figure reads up to a third low
+        self.assertLess(figures["error_pct"], 100 * np.exp(-10) * 1.01)
+        self.assertGreater(figures["error_pct"], 100 * np.exp(-10) * 0.66)
+        self.assertEqual(figures["settled"], 1)
         self.assertAlmostEqual(figures["gain_mv_per_ff"], 1.7, delta=0.01)
         self.assertAlmostEqual(figures["dmod_shift_af"], 2.0, delta=0.05)
 

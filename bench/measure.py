@@ -1,0 +1,119 @@
+# ======================================================================
+# measure.py  waveform measurements shared by the testbenches
+# ======================================================================
+
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- input
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, one (time, value) pair a vector."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns of data, found shape {rows.shape}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: data is not finite")
+    time = rows[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: rows[:, 2 * i + 1] for i, name in enumerate(names)}
+
+
+def read_figures(path, names):
+    """'name = value' lines that a deck echoed into its log."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise MeasureError(f"{path}: no line '{name} = value'")
+        try:
+            figures[name] = float(found[-1])
+        except ValueError as error:
+            raise MeasureError(f"{path}: '{name}' is not a number: {found[-1]}") from error
+    return figures
+
+
+# ---------------------------------------------------------------- edges
+def rising_edges(time, signal, threshold):
+    """Times at which signal crosses threshold upward, linearly interpolated."""
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, signal, at):
+    """Signal at the given times, linearly interpolated."""
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError("sample time outside the waveform")
+    return np.interp(at, time, signal)
+
+
+# ---------------------------------------------------------------- bitstream
+def bitstream(time, bs, strobe, vdd, delay=60e-9):
+    """Bits read at each rising strobe edge plus delay."""
+    edges = rising_edges(time, strobe, vdd / 2)
+    edges = edges[edges + delay <= time[-1]]
+    return (sample(time, bs, edges + delay) > vdd / 2).astype(int), edges
+
+
+def mean_fs(bits):
+    """Mean of a bitstream in units of full scale (a one counts +1, a zero -1)."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise MeasureError("empty bitstream")
+    return float(np.mean(2 * bits - 1))
+
+
+def window(bits, skip, count):
+    """The counted window of a bitstream after skip warm-up bits."""
+    if len(bits) < skip + count:
+        raise MeasureError(f"only {len(bits)} bits, {skip + count} needed")
+    return np.asarray(bits)[skip:skip + count]
+
+
+# ---------------------------------------------------------------- settling
+def settling_error_pct(time, signal, t_start, t_sample, t_final):
+    """Error at t_sample of a step that starts at t_start, against its value at t_final."""
+    v0, v1, vf = sample(time, signal, [t_start, t_sample, t_final])
+    step = vf - v0
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the step has no size")
+    return 100.0 * abs(v1 - vf) / abs(step)
+
+
+def settling_error_to_line_pct(time, signal, t_start, t_sample, t_tail, t_end):
+    """Error at t_sample against the straight line fitted to the tail from t_tail to t_end.
+
+    A slow drift (leakage) stays in the line; what is left at t_sample is the
+    part of the exponential that has not settled."""
+    if not t_start < t_sample < t_tail < t_end:
+        raise MeasureError("the times must rise: start, sample, tail, end")
+    inside = (time >= t_tail) & (time <= t_end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points in the tail")
+    # fit in microseconds from the tail start, so that the fit is well scaled
+    slope, offset = np.polyfit((time[inside] - t_tail) * 1e6, signal[inside], 1)
+    v0, v1 = sample(time, signal, [t_start, t_sample])
+    settled = slope * (t_sample - t_tail) * 1e6 + offset
+    step = settled - v0
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the step has no size")
+    return 100.0 * abs(v1 - settled) / abs(step)
