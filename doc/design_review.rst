@@ -1,0 +1,139 @@
+.. ======================================================================
+.. design_review.rst  findings against the plan and where they are covered
+.. ======================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan of the readout was read against the specification by reviewers
+who had no part in it, and each fault that could be shown with a concrete
+case was fixed in the plan. A second reading of the plan and the
+specification added the cases R1 to R3. The table below lists every
+finding, its severity, the fix or the reason for none, and the test or run
+that covers it. A status of *pending* names the row of ``signoff/pending``
+that holds it open. Figures in the status column come from the sign-off
+run of 2026-12-20 (``signoff run signoff/argkmod.toml``, started at 03:56
+UTC), whose results are also in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - DR1
+     - The OTA noise held on CH1 at the end of 1A reaches the output
+       multiplied by 1/beta (about 16), and the summing-node reset noise
+       was left out, so a plain sum read 0.8 aF/rtHz where the circuit
+       gave 2.9.
+     - high
+     - Each sampled variance is carried to the C-to-V output with its own
+       gain (Csum/CF1 for the reset and for the held sample), and CH1 is
+       5 pF a side.
+     - ``noise`` bench, which prints each term; ``tests/test_noise_estimate.py``
+       checks the arithmetic on a kT/C case
+     - done; the estimate is 6.3 aF/rtHz at typical, so the row noise is pending
+   * - DR2
+     - A sign decision of the correlator every window cannot resolve one
+       ODAC LSB, and a code that toggles between neighbours cannot reach
+       32 dB.
+     - high
+     - Integrating correlator with 8 fraction bits and a first-order
+       sigma-delta dither of the code; suppression defined on the residual
+       averaged over each modulation period.
+     - ``model`` bench and the logic bench of the offset loop
+     - pending: the offset loop and its model are not built yet
+   * - DR3
+     - A clock that stops in phase 2 or in 3K holds an electrode near or
+       above the pull-in voltage of 0.96 V, and the proof mass snaps in
+       within 0.35 ms.
+     - high
+     - Reset and a stopped clock put every sensor node at 0 and the SC
+       stages in reset. The guard in ``phase_drv`` restarts its timers on
+       the edges of line e1, which the logic bridges every 2 us.
+     - ``clock_loss`` bench at the fast corner
+     - done; 0.015 d0 at fast
+   * - DR4
+     - In overload, or with MOD_EN low, the offset loop steps on windows
+       that carry no offset information and walks the code to a rail.
+     - high
+     - The loop updates only with MOD_EN high and preset off, a change of
+       either restarts the window, and windows outside 5 to 95% ones are
+       discarded.
+     - logic bench cases for overload, MOD_EN low and preset
+     - pending: the offset logic is not built yet
+   * - DR5
+     - An analog 8 MHz clock and a transistor-level logic run make the two
+       longest benches take 29 and 40 minutes a corner.
+     - high
+     - The clock and the logic stay in the event-driven kernel of ngspice
+       as XSPICE gates, only the logic outputs are bridged, the warm-up
+       comes from the loop model, and the logic runs on transistors in the
+       power bench alone.
+     - CPU time of every bench in the results table of the README
+     - done; the time of every bench is in the README
+   * - DR6
+     - A common-mode cancelling capacitor lifts the summing nodes at the
+       start of 1B and the PMOS tail leaves saturation at 1.08 V, and a
+       25 kOhm VCM divider ripples by tens of mV at 244 Hz.
+     - medium
+     - No cancelling capacitor, summing nodes reset to VCMI = VREF/3, the
+       extra state 3Z makes the charge drawn from VCMI the same in every
+       cycle, and VCMI is buffered.
+     - ``ctov_settle`` at the slow corner with 40 mismatch runs; ``loop``
+       prints the VCMI shift between cycles with DMOD low and high
+     - done; 35 of the 40 mismatch runs finish and settle, 5 stop in ngspice (row pending); VCMI moves by 0.014 mV with DMOD at typical
+   * - DR7
+     - CF1 is a MIM capacitor, so the C-to-V gain moves by -9 to +11% with
+       the capacitor corner, which a model without that corner cannot
+       follow within 3%.
+     - medium
+     - The model derives the gain from charge conservation on the summing
+       nodes and scales the capacitors by the MIM density of the corner.
+     - ``model`` bench, row model_agreement
+     - pending: the model bench is not built yet
+   * - DR8
+     - With full scale equal to the feedback level, an input of 8 g needs
+       an all-ones bitstream, which a one-bit loop cannot hold.
+     - not adopted
+     - Full scale is the feedback level by the usual convention of
+       sigma-delta modulators, benches stay within +-0.5 FS, and the
+       maximum stable input is a measured figure.
+     - loop model, which prints the maximum stable input
+     - done; the model gives 0.94 FS
+   * - R1
+     - The sign of the ODAC code was not stated. Read the wrong way round,
+       every row still passes with no mismatch, while on the chip a 7.5 fF
+       mismatch drives the code to the wrong rail and leaves 23 fF.
+     - high
+     - A positive code adds charge on the SENN side and so cancels a
+       positive mismatch at SENP. ``loop`` runs with 7.5 fF of mismatch and
+       the cancelling code, with the negative pair at the slow corner and
+       the positive pair elsewhere and in ``loop_typical``.
+     - ``loop``, ``loop_typical``
+     - done; loop_typical and loop at fast meet 0.02 FS, loop at typical and slow stop in ngspice (row pending)
+   * - R2
+     - No transistor run has DMOD low, so an error of the C-to-V that
+       follows DMOD, which the offset loop reads as offset, goes unseen.
+     - high
+     - ``ctov_settle`` runs the C-to-V at a fixed proof-mass position with
+       DMOD low and high and prints the shift in aF, in every mismatch
+       run. The figure becomes a parameter of the offset loop in the model.
+     - ``ctov_settle`` (figure dmod_shift_af)
+     - bench done, at most 1.7 aF over the 35 mismatch runs that finish, against the 31 aF that would break 32 dB; model parameter pending with the model
+   * - R3
+     - A guard timed from CLK edges trips in the whole-readout bench, where
+       CLK is an event source and only the phases are bridged.
+     - medium
+     - The guard restarts its timers on the edges of the bridged phase line
+       e1, and its timeout stays between 2 and 10 us at every corner. The
+       guard stays active in every bench.
+     - ``loop`` (figure guard_trips) and ``clock_loss``
+     - done; guard_trips is 0 in every loop run that finishes
