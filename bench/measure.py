@@ -3,6 +3,7 @@
 # ======================================================================
 
 import math
+import os
 import re
 
 import numpy as np
@@ -117,3 +118,10 @@ def settling_error_to_line_pct(time, signal, t_start, t_sample, t_tail, t_end):
     if step == 0 or not math.isfinite(step):
         raise MeasureError("the step has no size")
     return 100.0 * abs(v1 - settled) / abs(step)
+
+
+
+def print_figures(figures):
+    """Print figures as the 'name = value' lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -29,11 +29,5 @@ def figures(folder):
     return result
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    for name, value in figures(folder).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    measure.print_figures(figures(os.environ.get("SIGNOFF_DIR", ".")))

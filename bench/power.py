@@ -65,9 +65,10 @@ def main():
 
     analog = run_deck("power_analog", flatten(os.path.join(ROOT, "bench", "power_analog.sp")), folder)
     logic = run_deck("power_logic", flatten(os.path.join(ROOT, "bench", "logic_power.sp")), folder)
-    for key in ("analog_uw", "logic_uw"):
-        if key not in analog and key not in logic:
-            sys.exit(f"no figure {key}")
+    if "analog_uw" not in analog:
+        sys.exit("power_analog printed no analog_uw")
+    if "logic_uw" not in logic:
+        sys.exit("power_logic printed no logic_uw")
     total = analog["analog_uw"] + logic["logic_uw"]
     print(f"analog_mw = {analog['analog_uw'] * 1e-3:.6g}")
     print(f"logic_mw = {logic['logic_uw'] * 1e-3:.6g}")

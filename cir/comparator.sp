@@ -40,9 +40,9 @@ xron   outn strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 xrdp   dp   strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdn   dn   strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire and junction load of the latch, 5 fF a node: the latch still
-* decides in well under 1 ns, and with gate and junction charge alone
-* ngspice stopped more often in the decision (design note 22)
+* wire and junction load of the latch, 5 fF a node; with these the latch
+* decides in 0.45 to 1.3 ns at typical for inputs up to 97 mV, and with gate
+* and junction charge alone ngspice stopped more often (design note 22)
 xwop   outp vss cparasitic c=5f
 xwon   outn vss cparasitic c=5f
 xwdp   dp   vss cparasitic c=5f

@@ -46,7 +46,7 @@ module argkmod_phases_tb;
     // are high in the safe state inverted
     assign ph = phase ^ SAFE_WORD;
 
-    // Same packing as the d_cosim output vector
+    // Same order as the bridge list of the whole-readout benches
     wire [37:0] outputs = {selnb, seln, selpb, selp, DMOD, BS_STB, BS, phase};
 
     // ------------------------------------------------------------------

@@ -90,6 +90,24 @@ class PowerDeckTest(unittest.TestCase):
             with self.assertRaises(RuntimeError):
                 power.flatten(os.path.join(folder, "a.sp"))
 
+    def test_missing_power_figure_fails(self):
+        printed = {"power_analog": {"analog_uw": 250.0}, "power_logic": {"other_uw": 10.0}}
+        saved = (power.run_deck, os.environ.get("SIGNOFF_DIR"))
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ["SIGNOFF_DIR"] = folder
+            power.run_deck = lambda name, body, where: printed[name]
+            try:
+                with self.assertRaises(SystemExit):
+                    power.main()
+                printed["power_logic"] = {"logic_uw": 10.0}
+                power.main()
+            finally:
+                power.run_deck = saved[0]
+                if saved[1] is None:
+                    del os.environ["SIGNOFF_DIR"]
+                else:
+                    os.environ["SIGNOFF_DIR"] = saved[1]
+
     def test_missing_include_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "a.sp"), "w") as handle:

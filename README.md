@@ -84,6 +84,13 @@ and by at most 1.7 aF over the 35 mismatch runs that finish. Apart from
 the sign-off run, the loop model (`make model`) gives a largest stable
 input of 0.94 FS.
 
+The loop figures carry a known fault of the bench: with the loop's
+options ngspice holds the comparator latch at its midpoint, or reverses
+it, for comparator inputs up to about 19 mV, while the same circuit with
+short steps decides every input correctly (design note 23). Bits near a
+zero comparator input are therefore not trustworthy, function_typical
+included, until the loop benches take short steps through each strobe.
+
 Runs of the whole readout can stop in ngspice when a Newton step sends a
 node of the kit's MOS model to NaN; design note 22 gives the cause and
 what was changed. Which runs finish depends on the exact circuit and
