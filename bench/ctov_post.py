@@ -1,5 +1,5 @@
 # ======================================================================
-# ctov_post.py  settling and DMOD figures of the C-to-V testbench
+# ctov_post.py  settling figures of the C-to-V testbench
 # ======================================================================
 
 import os
@@ -40,18 +40,10 @@ def figures(folder, vdd):
     if gain <= 0:
         raise measure.MeasureError(f"the C-to-V output {final:.3g} V does not follow the mismatch")
 
-    # output shift with DMOD at a fixed mass position
-    ends = []
-    for name in ("dmod_low.dat", "dmod_high.dat"):
-        time, vc, s1b = differential(os.path.join(folder, name))
-        step = sense_step(time, s1b, vdd)
-        ends.append(measure.sample(time, vc, [step + 1e-6 - 5e-9])[0])
-
     return {
         "error_pct": error,
         "settled": int(error <= LIMIT_PCT),
         "gain_mv_per_ff": gain * 1e-15 * 1e3,
-        "dmod_shift_af": (ends[1] - ends[0]) / gain * 1e18,
     }
 
 

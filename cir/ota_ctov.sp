@@ -77,24 +77,16 @@ xcrp    rbp   rap   cap_cmim w=17.7u l=17.7u
 xcrn    rbn   ran   cap_cmim w=17.7u l=17.7u
 
 * refresh to vcm and vcmfb_ref
-xsap    rap   ph_ref  vcm       vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsapb   rap   ph_refb vcm       vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsbp    rbp   ph_ref  vcmfb_ref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsbpb   rbp   ph_refb vcmfb_ref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsan    ran   ph_ref  vcm       vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsanb   ran   ph_refb vcm       vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsbn    rbn   ph_ref  vcmfb_ref vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsbnb   rbn   ph_refb vcmfb_ref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsap    rap   vcm       ph_ref ph_refb vdd vss tg_cmfb
+xsbp    rbp   vcmfb_ref ph_ref ph_refb vdd vss tg_cmfb
+xsan    ran   vcm       ph_ref ph_refb vdd vss tg_cmfb
+xsbn    rbn   vcmfb_ref ph_ref ph_refb vdd vss tg_cmfb
 
 * share with the sense capacitors
-xtap    rap   ph_sh   outp      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtapb   rap   ph_shb  outp      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtbp    rbp   ph_sh   cmfb      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtbpb   rbp   ph_shb  cmfb      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtan    ran   ph_sh   outn      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtanb   ran   ph_shb  outn      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtbn    rbn   ph_sh   cmfb      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtbnb   rbn   ph_shb  cmfb      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtap    rap   outp      ph_sh  ph_shb  vdd vss tg_cmfb
+xtbp    rbp   cmfb      ph_sh  ph_shb  vdd vss tg_cmfb
+xtan    ran   outn      ph_sh  ph_shb  vdd vss tg_cmfb
+xtbn    rbn   cmfb      ph_sh  ph_shb  vdd vss tg_cmfb
 
 xwcm    cmfb  vss cparasitic c=5f
 

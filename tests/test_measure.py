@@ -209,8 +209,6 @@ class CtovPostTest(unittest.TestCase):
     def test_slow_step_is_not_settled(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, "settle.dat", 300e-9, 0.034, 1.75e-6)
-            self.write(folder, "dmod_low.dat", 100e-9, 0.034, 1e-6)
-            self.write(folder, "dmod_high.dat", 100e-9, 0.034, 1e-6)
             with open(os.path.join(folder, "run.log"), "w") as log:
                 log.write("cmis_ff = 20\n")
             figures = ctov_post.figures(folder, VDD)
@@ -220,8 +218,6 @@ class CtovPostTest(unittest.TestCase):
     def test_settling_and_gain(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, "settle.dat", 100e-9, 0.034, 1.75e-6)
-            self.write(folder, "dmod_low.dat", 100e-9, 0.034, 1e-6)
-            self.write(folder, "dmod_high.dat", 100e-9, 0.0340034, 1e-6)
             with open(os.path.join(folder, "run.log"), "w") as log:
                 log.write("cmis_ff = 20\n")
             figures = ctov_post.figures(folder, VDD)
@@ -231,7 +227,13 @@ class CtovPostTest(unittest.TestCase):
         self.assertGreater(figures["error_pct"], 100 * np.exp(-10) * 0.66)
         self.assertEqual(figures["settled"], 1)
         self.assertAlmostEqual(figures["gain_mv_per_ff"], 1.7, delta=0.01)
-        self.assertAlmostEqual(figures["dmod_shift_af"], 2.0, delta=0.05)
+
+    def test_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "run.log"), "w") as log:
+                log.write("cmis_ff = 20\n")
+            with self.assertRaises(ctov_post.measure.MeasureError):
+                ctov_post.figures(folder, VDD)
 
 
 if __name__ == "__main__":
