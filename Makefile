@@ -15,7 +15,7 @@ RTL       := rtl/argkmod_phases.sv rtl/argkmod_digital.sv
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: all osdi xspice synth model unit logic-bench logic-bench-gates \
-        check signoff test demo clean
+        check signoff test demo corners clean
 
 all: osdi xspice synth
 
@@ -67,10 +67,29 @@ unit: osdi xspice
 
 check: unit logic-bench
 
+# every configuration in signoff/, each timed: the user and system time
+# include every simulation that signoff waits for, so it is the CPU of
+# the whole sign-off run
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/argkmod.toml
+	@status=0; for config in $(CONFIGS); do \
+	    /usr/bin/time -f "$$config: %U s user, %S s system, %e s elapsed" signoff run $$config || status=1; \
+	done; exit $$status
 
 test: all check signoff
+
+# ---------------------------------------------------------------- crossed corners
+# The shortest bench of each block at the crossings of the supply,
+# temperature, process and passive ranges. Outside CI; the results are
+# recorded in the design notes, failures too.
+CROSSED_BENCHES := ctov_settle stability startup comparator odac clock_loss
+CROSSED_CORNERS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+
+corners: all
+	@mkdir -p $(BUILD)/corners
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
+	    2>&1 | tee $(BUILD)/corners/crossed.log
 
 # ---------------------------------------------------------------- main job
 demo: all

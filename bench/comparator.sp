@@ -28,9 +28,10 @@ cinp  inp 0 50f
 cinn  inn 0 50f
 
 * ---------------------------------------------------------------- strobe
-* 125 ns high in every 4 us cycle, 1 ns edges behind the driver resistance
-vstb  stb0  0 pulse(0 {vdd} 0.5u 1n 1n 125n 4u)
-vstbb stbb0 0 pulse({vdd} 0 0.5u 1n 1n 125n 4u)
+* 125 ns high in every 1 us, 1 ns edges behind the driver resistance; the
+* latch resets for 875 ns between strobes, as it does in the 4 us cycle
+vstb  stb0  0 pulse(0 {vdd} 0.2u 1n 1n 125n 1u)
+vstbb stbb0 0 pulse({vdd} 0 0.2u 1n 1n 125n 1u)
 rstb  stb0  strobe  500
 rstbb stbb0 strobeb 500
 
@@ -47,11 +48,13 @@ set num_threads=1
 * Each step runs two strobes on the same input and reads the SR latch
 * after the second one, so the first clears the state left by the
 * operating point. A step whose outputs are not at opposite rails stops
-* the search without a figure.
+* the search without a figure. The range is not centred on zero, so that
+* no probe of a symmetric comparator lands on its exact metastable point;
+* 11 steps resolve 49 uV.
 setplot const
 let lo     = -0.05
-let hi     = 0.05
-let steps  = 14
+let hi     = 0.0495
+let steps  = 11
 let failed = 0
 let probe  = 0
 let qend   = 0
@@ -74,7 +77,7 @@ while k lt steps
   end
   alterparam vdiff = $&probe
   reset
-  tran 5n 4.75u
+  tran 5n 1.45u
   let qend  = v(q)[length(v(q)) - 1]
   let qbend = v(qb)[length(v(qb)) - 1]
   let vsup  = v(vdd)[0]

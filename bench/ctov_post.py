@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 NAMES = ["cp", "cn", "s1b"]
-CYCLE = 2          # the third cycle, after the CDS and CMFB have settled
+CYCLE = 1          # the second cycle, after the CDS hold and the CMFB have settled
 LIMIT_PCT = 0.1
 
 

@@ -43,10 +43,27 @@ vsel1 sel1 0 {vdd}
 rsel0 sel0 selz 1k
 rsel1 sel1 selo 1k
 
+* ---------------------------------------------------------------- operating point
+* In the safe state the CMFB gates, the held integrator plates and the
+* difference plates of the compensator see only capacitors, so the
+* operating point rested on leakage and gmin and failed in some mismatch
+* runs. 1 MH chokes tie them to their settled levels at DC; over the run
+* each carries a constant current of picoamperes.
+lcm1  xcore.xctov.xota.cmfb  xcore.vcmfb_ref 1e6
+lcm2  xcore.xic.xota2.cmfb   xcore.vcmfb_ref 1e6
+lcm3  xcore.xic.xota3.cmfb   xcore.vcmfb_ref 1e6
+lf2p  xcore.xic.f2p          xcore.vcm       1e6
+lf2n  xcore.xic.f2n          xcore.vcm       1e6
+lkdp  xcore.xic.kdpl         xcore.vcm       1e6
+lkdn  xcore.xic.kdnl         xcore.vcm       1e6
+
 * ---------------------------------------------------------------- run
-* the third sense phase starts at 11.5 us and its fit ends at 13.05 us
-.option method=gear
-.tran 50n 13.2u
+* The differential output is some 30 mV on nodes near 0.35 V, so the
+* default reltol of 1e-3 leaves errors of 0.02 % in the settling figure
+* and 4 % in the gain; 1e-4 resolves both. The second sense phase starts
+* at 6.75 us and its fit ends at 8.3 us.
+.option method=gear reltol=1e-4
+.tran 50n 8.45u
 .save v(xcore.cp) v(xcore.cn) v(ph9)
 .control
 set num_threads=1

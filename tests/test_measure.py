@@ -194,14 +194,15 @@ class LoopPostTest(unittest.TestCase):
 
 class CtovPostTest(unittest.TestCase):
 
-    def write(self, folder, name, tau, size, t1b):
+    def write(self, folder, name, tau, size, t1b, first_tau=1e-6):
+        """Three sense phases; only the second one settles with tau."""
         period = t1b + 3e-6
         time = np.linspace(0, 3 * period, int(3 * period / 1e-9) + 1)
         sense = [period * n + 1e-6 for n in range(3)]
         vc = np.zeros_like(time)
-        for start in sense:
+        for start, phase_tau in zip(sense, (first_tau, tau, first_tau)):
             inside = (time >= start) & (time < start + t1b)
-            vc[inside] = size * (1 - np.exp(-(time[inside] - start) / tau))
+            vc[inside] = size * (1 - np.exp(-(time[inside] - start) / phase_tau))
         columns = [0.33 + vc / 2, 0.33 - vc / 2, square(time, sense, t1b)]
         np.savetxt(os.path.join(folder, name),
                    np.column_stack([x for column in columns for x in (time, column)]))
