@@ -13,11 +13,14 @@ SYNTH_V   := $(LOGIC)/argkmod_digital_synth.v
 SYNTH_SP  := $(LOGIC)/argkmod_digital.spice
 RTL       := rtl/argkmod_phases.sv rtl/argkmod_digital.sv
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+GDS       := $(BUILD)/layout/ota_ctov.gds
+PICTURE   := doc/ota_ctov_layout.png
+KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all osdi xspice synth model unit logic-bench logic-bench-gates \
+.PHONY: all osdi xspice synth gds png model unit logic-bench logic-bench-gates \
         check signoff test demo clean
 
-all: osdi xspice synth
+all: osdi xspice synth gds
 
 # ---------------------------------------------------------------- sensor model
 osdi: $(OSDI)
@@ -56,6 +59,16 @@ logic-bench-gates: $(SYNTH_V)
 	    $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v $< tb/argkmod_phases_tb.sv \
 	    2> $(LOGIC)/gates_build.log
 	vvp -n $(LOGIC)/argkmod_phases_tb_gates.vvp
+
+# ---------------------------------------------------------------- layout of the C-to-V amplifier
+gds: $(GDS)
+
+$(GDS): layout/ota_ctov.py cir/ota_ctov.sp cir/tg_cmfb.sp
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r layout/ota_ctov.py -rd out=$@
+
+png: $(GDS)
+	$(KLAYOUT) -r layout/picture.py -rd gds=$(GDS) -rd out=$(PICTURE)
 
 # ---------------------------------------------------------------- model
 model:

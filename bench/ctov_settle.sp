@@ -44,9 +44,11 @@ rsel0 sel0 selz 1k
 rsel1 sel1 selo 1k
 
 * ---------------------------------------------------------------- run
-* the third sense phase starts at 11.5 us and its fit ends at 13.05 us
+* the third sense phase starts at 11.5 us and its fit ends at 13.05 us;
+* steps of at most 10 ns, without which the run on the drawn amplifier
+* stops at the mass edge of 10.5 us with a step of 6e-20 s
 .option method=gear
-.tran 50n 13.2u
+.tran 50n 13.2u 0 10n
 .save v(xcore.cp) v(xcore.cn) v(ph9)
 .control
 set num_threads=1

@@ -30,12 +30,6 @@ xpsn    srcn  vbp   vdd   vdd  sg13_lv_pmos w=2u   l=1u   m=3  as=0.68p ad=0.68p
 xpcp    outp  vbpc  srcp  vdd  sg13_lv_pmos w=2.5u l=0.5u m=6  as=0.85p ad=0.85p ps=5.68u  pd=5.68u
 xpcn    outn  vbpc  srcn  vdd  sg13_lv_pmos w=2.5u l=0.5u m=6  as=0.85p ad=0.85p ps=5.68u  pd=5.68u
 
-xwtail  tail  vss cparasitic c=5f
-xwfp    foldp vss cparasitic c=5f
-xwfn    foldn vss cparasitic c=5f
-xwsp    srcp  vss cparasitic c=2f
-xwsn    srcn  vss cparasitic c=2f
-
 * ---------------------------------------------------------------- cascode boosters
 * The kit's NMOS have an Early voltage near 1 V even at long L, so the
 * folding nodes give only 20 kOhm. Each NMOS cascode gate is driven by a
@@ -58,10 +52,6 @@ xb1n    bstn  foldn btn   vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4
 xb2n    bmn   vfr   btn   vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xbdn    bmn   bmn   vss   vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xbon    bstn  bmn   vss   vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-
-xwfr    vfr   vss cparasitic c=2f
-xwbp    bstp  vss cparasitic c=2f
-xwbn    bstn  vss cparasitic c=2f
 
 * ---------------------------------------------------------------- SC CMFB
 * The stability testbench injects into net cmfb, so a layout must keep
@@ -87,12 +77,5 @@ xtap    rap   outp      ph_sh  ph_shb  vdd vss tg_cmfb
 xtbp    rbp   cmfb      ph_sh  ph_shb  vdd vss tg_cmfb
 xtan    ran   outn      ph_sh  ph_shb  vdd vss tg_cmfb
 xtbn    rbn   cmfb      ph_sh  ph_shb  vdd vss tg_cmfb
-
-xwcm    cmfb  vss cparasitic c=5f
-
-xwrap   rap   vss cparasitic c=2f
-xwrbp   rbp   vss cparasitic c=2f
-xwran   ran   vss cparasitic c=2f
-xwrbn   rbn   vss cparasitic c=2f
 
 .ends ota_ctov
