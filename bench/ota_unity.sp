@@ -36,13 +36,16 @@ iib   vdd   ibias 5u
 xbias ibias vref vbp vbpc vbnc vcmfb_ref vcm vcmi vr16 vdd 0 bias
 
 * ---------------------------------------------------------------- CMFB phases
-* refresh in 1B (ticks 8 to 15), share in 1a (ticks 16 to 7), 3 ns apart
-vtref tref 0 pulse(0 1 {8*tick + 3n}  {tedge} {tedge} {8*tick - 3n - tedge}  {32*tick})
-vtsh  tsh  0 pulse(0 1 {16*tick + 3n} {tedge} {tedge} {24*tick - 3n - tedge} {32*tick})
-bref  pref  0 v = v(vdd)*v(tref)
-brefb prefb 0 v = v(vdd)*(1 - v(tref))
-bsh   psh   0 v = v(vdd)*v(tsh)
-bshb  pshb  0 v = v(vdd)*(1 - v(tsh))
+* Refresh in 1B (ticks 8 to 15), share in 1a (ticks 16 to 7), 3 ns apart.
+* Both are on for the first 2 ns, so that the CMFB capacitors have a DC
+* path at the operating point.
+vtref tref  0 pulse(0 1 {8*tick + 3n}  {tedge} {tedge} {8*tick - 3n - tedge}  {32*tick})
+vtsh  tsh   0 pulse(0 1 {16*tick + 3n} {tedge} {tedge} {24*tick - 3n - tedge} {32*tick})
+vtop  tinit 0 pwl(0 1 2n 1 {2n + tedge} 0)
+bref  pref  0 v = v(vdd)*max(v(tref), v(tinit))
+brefb prefb 0 v = v(vdd)*(1 - max(v(tref), v(tinit)))
+bsh   psh   0 v = v(vdd)*max(v(tsh), v(tinit))
+bshb  pshb  0 v = v(vdd)*(1 - max(v(tsh), v(tinit)))
 rref1 pref  ph_ref  200
 rref2 prefb ph_refb 200
 rsh1  psh   ph_sh   200

@@ -294,8 +294,8 @@ class Diffusion:
 
 
 class Row:
-    def __init__(self, name, facing, tap):
-        self.name, self.facing, self.tap = name, facing, tap
+    def __init__(self, name, facing, tap, tap_place):
+        self.name, self.facing, self.tap, self.tap_place = name, facing, tap, tap_place
         # the right half chains from the outside in, so that its strips mirror the left half
         count = len(ROWS[name])
         self.diffusions = [Diffusion(segment, left_half=index <= (count - 1) / 2) for index, segment in enumerate(ROWS[name])]
@@ -324,10 +324,10 @@ class Row:
 ROW = {}
 for index, item in enumerate(STACK):
     if item[0] == "row":
-        tap = STACK[index + 1 if item[2] == "down" else index - 1]
-        if tap[0] != "tap":
+        place = index + 1 if item[2] == "down" else index - 1
+        if STACK[place][0] != "tap":
             raise ValueError(f"row {item[1]} faces no tap")
-        ROW[item[1]] = Row(item[1], item[2], tap[1])
+        ROW[item[1]] = Row(item[1], item[2], STACK[place][1], f"tap{place}")
 
 # ---------------------------------------------------------------- risers and tracks
 places = {}
@@ -339,7 +339,7 @@ def touch(net, place):
 
 for row in ROW.values():
     for x, net, _ in row.strips():
-        touch(net, (row.tap if net == row.tap else row.name + ".sd"))
+        touch(net, row.tap_place if net == row.tap else row.name + ".sd")
     for x, net, one, index in row.gates():
         if one.fingers[index] != DUMMY:
             touch(net, row.name + ".gate")
