@@ -177,10 +177,12 @@ def matched_row(a, b):
 def source_row(side, middle):
     """Current sources: side devices p and n and a middle device, all on one gate and source."""
     p, n = side
-    left = {p: DEVICES[p].m // 2, middle: DEVICES[middle].m // 4}
+    if DEVICES[middle].m % 2:
+        raise ValueError(f"{middle}: an odd m has no place on the axis")
+    pairs = DEVICES[middle].m // 2
+    left = {p: DEVICES[p].m // 2, middle: pairs // 2}
     order = drain_order({name: count for name, count in left.items() if count}, {p: n})
-    if DEVICES[middle].m % 4:
-        raise ValueError(f"{middle}: m must be a multiple of 4 to split it over both halves")
+    order[len(order) // 2:len(order) // 2] = [middle] * (pairs % 2)
     return fingers_of(order, [p, n] if DEVICES[p].m % 2 else [])
 
 
