@@ -8,7 +8,7 @@
 
 * C-to-V
 .param cf1   = 0.5p
-.param ch1   = 5.0p
+.param ch1   = 8.0p
 
 * integrator
 .param ci2   = 0.25p
