@@ -151,10 +151,10 @@ lg3n  g3nl  xic.s3p 1e6
 * whole summing net is the summing-node reset, which cancels.
 ehp   hp 0 vol='v(xctov.fp) - (cpad*(v(senp) - v(sp)) + c0*(v(senpe) - v(sp))
 + - cu*(v(xctov.xodac.bp0) + 2*v(xctov.xodac.bp1) + 4*v(xctov.xodac.bp2) + 8*v(xctov.xodac.bp3)
-+ + 16*v(xctov.xodac.bp4) + 32*v(xctov.xodac.bp5)) - c0*v(mass))/cmim(cf1)'
++ + 16*v(xctov.xodac.bp4) + 32*v(xctov.xodac.bp5)) - c0*v(masse))/cmim(cf1)'
 ehn   hn 0 vol='v(xctov.fn) - (cpad*(v(senn) - v(sn)) + c0*(v(senne) - v(sn))
 + - cu*(v(xctov.xodac.bn0) + 2*v(xctov.xodac.bn1) + 4*v(xctov.xodac.bn2) + 8*v(xctov.xodac.bn3)
-+ + 16*v(xctov.xodac.bn4) + 32*v(xctov.xodac.bn5)) - c0*v(mass))/cmim(cf1)'
++ + 16*v(xctov.xodac.bn4) + 32*v(xctov.xodac.bn5)) - c0*v(masse))/cmim(cf1)'
 ehab  hab 0 vol='v(xctov.ginp) - v(xctov.ginn) + v(hp) - v(hn)'
 
 * 1A, integrator: CDS gate plus the ci2 plate reset
@@ -288,6 +288,5 @@ echo "ch1_f = $&ch1_f"
 echo "ci2_f = $&ci2_f"
 echo "cf2_f = $&cf2_f"
 echo "ch2_f = $&ch2_f"
-rusage totcputime
 .endc
 .end

@@ -540,7 +540,6 @@ end
 if $cm_missing = 0
   echo "cm_pm_deg = $pm_cm"
 end
-rusage totcputime
 .endc
 
 .end

@@ -22,7 +22,7 @@ xn1     n1    ibias vss   vss sg13_lv_nmos w=2u   l=4u   m=2 as=0.68p ad=0.68p p
 
 * ---------------------------------------------------------------- vbpc
 * Diode at the cascode density of 2.5 uA a finger under 140 kOhm. The drop
-* puts 0.34 V across every PMOS source unit.
+* sets the voltage across every PMOS source unit.
 xrp     vdd   rp    vss rppd w=0.5u l=269u
 xpb     vbpc  vbpc  rp    vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xn2c    vbpc  ibias n2    vss sg13_lv_nmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -30,7 +30,7 @@ xn2     n2    ibias vss   vss sg13_lv_nmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.
 
 * ---------------------------------------------------------------- vbnc
 * Diode at the NMOS cascode density of 2.5 uA a finger over 53 kOhm. The
-* folding nodes sit at the 0.14 V drop at every corner.
+* folding nodes sit at the drop.
 xp3     p3    vbp   vdd   vdd sg13_lv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpc3    vbnc  vbpc  p3    vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xnb     vbnc  vbnc  rn    vss sg13_lv_nmos w=5u   l=0.5u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u

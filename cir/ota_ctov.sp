@@ -11,7 +11,7 @@
 * tail of twelve 5 uA units
 xtail   tail  vbp   vdd   vdd  sg13_lv_pmos w=2u   l=1u   m=12 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
-* pair at 30 uA a side for 0.55 mS at the slow corner, wells on the tail
+* pair at 30 uA a side for the settling gm at the slow corner, wells on the tail
 xinp    foldn inp   tail  tail sg13_lv_pmos w=6u   l=0.5u m=8  as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xinn    foldp inn   tail  tail sg13_lv_pmos w=6u   l=0.5u m=8  as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
@@ -37,9 +37,10 @@ xwsp    srcp  vss cparasitic c=2f
 xwsn    srcn  vss cparasitic c=2f
 
 * ---------------------------------------------------------------- cascode boosters
-* The kit's NMOS have an Early voltage near 1 V even at long L, so the
-* folding nodes give only 20 kOhm. Each NMOS cascode gate is driven by a
-* PMOS-input amplifier that holds its folding node at a replica level.
+* The kit's NMOS have an Early voltage near 1 V even at long L, so a plain
+* cascode gives too little output resistance. Each NMOS cascode gate is
+* driven by a PMOS-input amplifier that holds its folding node at a
+* replica level.
 
 * replica of the bias folding branch at one finger each
 xrfp    rfd   vbp   vdd   vdd  sg13_lv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u

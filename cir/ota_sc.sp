@@ -3,7 +3,7 @@
 * ======================================================================
 
 * Same boosted folded cascode and finger sizes as ota_ctov at a quarter of
-* its current. Boosting lifts the gain at the fast corner from 41 to 61 dB.
+* its current.
 
 .subckt ota_sc inp inn outp outn vcm vcmfb_ref vbp vbpc vbnc ph_ref ph_refb ph_sh ph_shb vdd vss
 
@@ -78,8 +78,8 @@ xtbp    rbp   cmfb      ph_sh  ph_shb  vdd vss tg_cmfb
 xtan    ran   outn      ph_sh  ph_shb  vdd vss tg_cmfb
 xtbn    rbn   cmfb      ph_sh  ph_shb  vdd vss tg_cmfb
 
-* 0.49 pF on the sink gates slows the CMFB loop from 82 to 44 MHz, since
-* the compensator output carries little more than a comparator input
+* 0.49 pF on the sink gates slows the CMFB loop, since the compensator
+* output carries little more than a comparator input
 xccm    cmfb  vss   cap_cmim w=18u l=18u
 
 xwcm    cmfb  vss cparasitic c=2f
