@@ -88,6 +88,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    /usr/bin/time -f "$$config: %U s user, %S s system, %e s elapsed" signoff run $$config || status=1; \
+	    $(PYTHON) flow/run_times.py $(BUILD)/signoff/$$(basename $$config .toml)/spec || status=1; \
 	done; exit $$status
 
 test: all check signoff
