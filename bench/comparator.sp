@@ -4,10 +4,7 @@
 * comparator.sp  comparator input offset by bisection
 * ======================================================================
 
-.lib cornerMOSlv.lib mos_tt
 .include ../cir/comparator.sp
-.param vdd  = 1.2
-.param vref = 1.0
 
 .param vcm   = {vref/3}
 .param vdiff = 0

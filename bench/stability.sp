@@ -412,9 +412,11 @@ end
 * Loop k of 1B and loop k of 1A share each run, since their circuits
 * share no node. Loops 1, 2 and 3 are the C-to-V, the integrator and the
 * compensator. The phase margin is read at the first fall through 0 dB,
-* with the phase referred to its value at 10 kHz, which lies within 100
-* deg of a multiple of 360 deg for negative feedback. A loop without such
-* a crossing prints no figure. The common-mode margins of 1A are printed
+* with the phase referred to its value at 10 kHz. Negative feedback lags
+* there by 0 to about 110 deg from a multiple of 360 deg, by the dominant
+* pole and its doublets, while positive feedback shows +90 or 180 deg, so
+* only a phase from -160 to +45 deg is taken. A loop without such a
+* crossing prints no figure. The common-mode margins of 1A are printed
 * apart from cm_pm_deg.
 set pm_cm = 1e9
 set cm_missing = 0
@@ -510,7 +512,7 @@ foreach loop 1 2 3
         echo "stability: a loop of $name never falls through 0 dB"
         let valid = 0
       end
-      if abs(ph0 - 360*turns) > 100
+      if (ph0 - 360*turns < -160) | (ph0 - 360*turns > 45)
         echo "stability: a loop of $name has no negative feedback at 10 kHz"
         let valid = 0
       end
