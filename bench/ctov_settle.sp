@@ -70,6 +70,5 @@ set num_threads=1
 run
 wrdata settle.dat v(xcore.cp) v(xcore.cn) v(ph9)
 echo "cmis_ff = 20"
-rusage totcputime
 .endc
 .end
