@@ -56,6 +56,11 @@ xr3     vr16  vss   vss rppd w=0.5u l=57.5u
 * vcm decoupling, 2 pF
 xcvcm   vcm   vss   cap_cmim w=36u l=36u
 
+* vr16 decoupling, 2 pF. Without it the gate feedthrough of the switches
+* that open at the start of 1B lifted vr16 by some 17 mV just as the
+* summing nodes were isolated, and the ODAC moved 6 to 9% too much charge.
+xcvr16  vr16  vss   cap_cmim w=36u l=36u
+
 * ---------------------------------------------------------------- vcmi buffer
 * A source follower sources the summing-node charge freely and sinks its
 * 5 uA bias. A slow loop around a half-size replica sets the follower
