@@ -1,5 +1,5 @@
 # ======================================================================
-# loop_post.py  bitstream figures of the whole-readout testbenches
+# loop_post.py  bitstream, decision and model figures of the loop benches
 # ======================================================================
 
 import os
@@ -7,18 +7,82 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 
-NAMES = ["bs", "stb", "dmod", "s1b", "vcmi", "xpos", "lost"]
+NAMES = ["bs", "stb", "dmod", "s1b", "vcmi", "xpos", "lost", "q1", "cp", "cn", "vip", "vin", "kp", "kn"]
+LOG = ["accel_fs", "cmis_ff", "code", "cap_carea", "warmup", "counted", "Accepted timepoints"]
+
+# the loop is read this long before the strobe line crosses vdd/2 at the
+# comparator, ahead of the kick of the latch
+READ_BEFORE_STROBE = 0.5e-9
+
+# comparator inputs below this are not counted as decisions
+LEAST_INPUT = 2e-3
+
+# cycles compared with the loop model, after the first ones: the
+# switched-capacitor CMFBs start from an operating point that leaves their
+# outputs anywhere from 0.1 V to near VDD, and need four cycles to bring
+# them within 15 mV of their level
+SKIPPED = 4
+COMPARED = 30
+
+
+def strobe_states(time, wave, vdd):
+    """Strobe instants and the loop states read just before each of them."""
+    edges = measure.rising_edges(time, wave["q1"], vdd / 2)
+    edges = edges[edges + 200e-9 <= time[-1]]
+    if edges.size == 0:
+        raise measure.MeasureError("the run has no comparator strobe")
+    at = edges - READ_BEFORE_STROBE
+    states = {
+        "x": measure.sample(time, wave["xpos"], at) * 1e-9,
+        "vc": measure.sample(time, wave["cp"] - wave["cn"], at),
+        "vi": measure.sample(time, wave["vip"] - wave["vin"], at),
+        "vp": measure.sample(time, wave["kp"] - wave["kn"], at),
+        "dmod": measure.sample(time, wave["dmod"], at) > vdd / 2,
+    }
+    return edges, states
+
+
+def model_differences(states, bits, accel_fs, cmis, code, vdd, area, skipped=SKIPPED, compared=COMPARED):
+    """Largest differences between the loop and the model, cycle by cycle.
+
+    The model starts from the static deflection of reset and takes DMOD and
+    the bits of the transistor loop, so that it follows the same path."""
+    cycles = skipped + compared
+    if len(bits) < cycles:
+        raise measure.MeasureError(f"only {len(bits)} cycles to compare, {cycles} needed")
+    sensor = loop.Sensor()
+    start = loop.State(x=sensor.m * accel_fs * 8 * loop.G0 / sensor.k)
+    _, trace, _ = loop.run(accel_fs * 8, cycles, sensor=sensor, readout=loop.netlist_readout(vdd, area),
+                           cmis=cmis, odac_code=code, dmod=states["dmod"][:cycles], state=start,
+                           bits=bits[:cycles])
+    worst = {}
+    for column, name, scale in [(0, "x", 1e9), (1, "vc", 1e3), (2, "vi", 1e3), (3, "vp", 1e3)]:
+        apart = states[name][skipped:cycles] - trace[skipped:, column]
+        worst[name] = float(np.max(np.abs(apart))) * scale
+    return worst
 
 
 def figures(folder, vdd):
-    log = measure.read_figures(os.path.join(folder, "run.log"), ["accel_fs", "warmup", "counted"])
+    log = measure.read_figures(os.path.join(folder, "run.log"), LOG)
+    cpu = measure.read_cpu_seconds(os.path.join(folder, "run.log"))
     time, wave = measure.read_wrdata(os.path.join(folder, "loop.dat"), NAMES)
-    bits, edges = measure.bitstream(time, wave["bs"], wave["stb"], vdd)
-    counted = measure.window(bits, int(log["warmup"]), int(log["counted"]))
-    mean = measure.mean_fs(counted)
+    warmup, counted = int(log["warmup"]), int(log["counted"])
+
+    bits, bit_edges = measure.bitstream(time, wave["bs"], wave["stb"], vdd)
+    mean = measure.mean_fs(measure.window(bits, warmup, counted))
+
+    # decisions against the comparator input at each strobe
+    strobes, states = strobe_states(time, wave, vdd)
+    decided = measure.bits_after(strobes, bit_edges, bits)
+    wrong = measure.wrong_decisions(states["vp"], decided, LEAST_INPUT)
+    model = model_differences(states, decided, log["accel_fs"], log["cmis_ff"] * 1e-15, int(log["code"]),
+                              vdd, log["cap_carea"])
 
     # VCMI at the end of 1A, in cycles with DMOD low and high
     sense = measure.rising_edges(time, wave["s1b"], vdd / 2)
@@ -29,14 +93,26 @@ def figures(folder, vdd):
     if low.size == 0 or high.size == 0:
         raise measure.MeasureError("the run has no cycle with DMOD low or none with DMOD high")
 
+    if len(strobes) <= warmup:
+        raise measure.MeasureError(f"only {len(strobes)} strobes, the warm-up is {warmup}")
+    settled = time >= strobes[warmup]
+
     return {
         "input_fs": log["accel_fs"],
         "bs_mean_fs": mean,
         "mean_error_fs": abs(mean - log["accel_fs"]),
+        "wrong_decisions": wrong,
         "vcmi_dmod_mv": 1e3 * abs(np.mean(high) - np.mean(low)),
-        "mass_max_nm": float(np.max(np.abs(wave["xpos"][time > time[-1] / 2]))),
+        "mass_max_nm": float(np.max(np.abs(wave["xpos"][settled]))),
         # lost starts high in the operating point and clears at the first e1 edge
         "guard_trips": int(np.any(wave["lost"][time > sense[0]] > vdd / 2)),
+        "model_mass_nm": model["x"],
+        "model_ctov_mv": model["vc"],
+        "model_integrator_mv": model["vi"],
+        "model_compensator_mv": model["vp"],
+        "odac_code": int(log["code"]),
+        "time_points": int(log["Accepted timepoints"]),
+        "cpu_s": cpu,
     }
 
 

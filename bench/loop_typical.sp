@@ -7,7 +7,6 @@
 * stimulus
 .param accel_fs = 0.25
 .param cmis     = 7.5f
-.param code     = 30
 
 .include loop_core.sp
 .end

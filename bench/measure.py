@@ -30,6 +30,19 @@ def read_wrdata(path, names):
     return time, {name: rows[:, 2 * i + 1] for i, name in enumerate(names)}
 
 
+def read_cpu_seconds(path):
+    """CPU seconds of the simulator, from 'ps -o times' run inside the deck."""
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    found = re.findall(r"TIME[ \t]*\n[ \t]*(\d+)[ \t]*$", text, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{path}: no CPU time from ps")
+    return float(found[-1])
+
+
 def read_figures(path, names):
     """'name = value' lines that a deck echoed into its log."""
     try:
@@ -88,6 +101,29 @@ def window(bits, skip, count):
     if len(bits) < skip + count:
         raise MeasureError(f"only {len(bits)} bits, {skip + count} needed")
     return np.asarray(bits)[skip:skip + count]
+
+
+# ---------------------------------------------------------------- comparator
+def bits_after(edges, strobe_edges, bits, within=200e-9):
+    """The bit of each strobe edge that follows each of the given edges."""
+    strobe_edges = np.asarray(strobe_edges)
+    index = np.searchsorted(strobe_edges, edges, side="right")
+    if np.any(index >= len(strobe_edges)):
+        raise MeasureError("an edge has no bit strobe after it")
+    if np.any(strobe_edges[index] - edges > within):
+        raise MeasureError("a bit strobe is missing after an edge")
+    return np.asarray(bits)[index]
+
+
+def wrong_decisions(inputs, bits, least):
+    """Bits against the sign of the comparator input, where the input is at least least."""
+    inputs, bits = np.asarray(inputs, dtype=float), np.asarray(bits)
+    if inputs.shape != bits.shape:
+        raise MeasureError(f"{inputs.size} inputs against {bits.size} bits")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise MeasureError("a bit is neither 0 nor 1")
+    counted = np.abs(inputs) >= least
+    return int(np.count_nonzero(counted & ((inputs > 0) != (bits == 1))))
 
 
 # ---------------------------------------------------------------- settling

@@ -68,7 +68,7 @@ xlogic d_clk d_rstn d_comp d_moden d_preset d_code6 d_code5 d_code4 d_code3 d_co
 aclk [d_clken ~d_clk] d_clk clkosc
 .model clkosc d_and rise_delay=62.5n fall_delay=62.5n
 
-* logic outputs through the drive of a standard cell
+* logic outputs through the 1 kOhm drive of a standard cell
 aout [d_selnb5 d_selnb4 d_selnb3 d_selnb2 d_selnb1 d_selnb0 d_seln5 d_seln4 d_seln3 d_seln2 d_seln1 d_seln0
 +     d_selpb5 d_selpb4 d_selpb3 d_selpb2 d_selpb1 d_selpb0 d_selp5 d_selp4 d_selp3 d_selp2 d_selp1 d_selp0
 +     d_dmod d_stb d_bs d_ph10 d_ph9 d_ph8 d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0]
@@ -76,6 +76,8 @@ aout [d_selnb5 d_selnb4 d_selnb3 d_selnb2 d_selnb1 d_selnb0 d_seln5 d_seln4 d_se
 +     l_selpb5 l_selpb4 l_selpb3 l_selpb2 l_selpb1 l_selpb0 l_selp5 l_selp4 l_selp3 l_selp2 l_selp1 l_selp0
 +     dmod stb bs l_ph10 l_ph9 l_ph8 l_ph7 l_ph6 l_ph5 l_ph4 l_ph3 l_ph2 l_ph1 l_ph0] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* phase lines
 rph0  l_ph0  ph0  1k
 rph1  l_ph1  ph1  1k
 rph2  l_ph2  ph2  1k
@@ -87,30 +89,23 @@ rph7  l_ph7  ph7  1k
 rph8  l_ph8  ph8  1k
 rph9  l_ph9  ph9  1k
 rph10 l_ph10 ph10 1k
-rsp0 l_selp0 selp0 1k
-rsp1 l_selp1 selp1 1k
-rsp2 l_selp2 selp2 1k
-rsp3 l_selp3 selp3 1k
-rsp4 l_selp4 selp4 1k
-rsp5 l_selp5 selp5 1k
-rsq0 l_selpb0 selpb0 1k
-rsq1 l_selpb1 selpb1 1k
-rsq2 l_selpb2 selpb2 1k
-rsq3 l_selpb3 selpb3 1k
-rsq4 l_selpb4 selpb4 1k
-rsq5 l_selpb5 selpb5 1k
-rsn0 l_seln0 seln0 1k
-rsn1 l_seln1 seln1 1k
-rsn2 l_seln2 seln2 1k
-rsn3 l_seln3 seln3 1k
-rsn4 l_seln4 seln4 1k
-rsn5 l_seln5 seln5 1k
-rso0 l_selnb0 selnb0 1k
-rso1 l_selnb1 selnb1 1k
-rso2 l_selnb2 selnb2 1k
-rso3 l_selnb3 selnb3 1k
-rso4 l_selnb4 selnb4 1k
-rso5 l_selnb5 selnb5 1k
+
+* offset DAC selects, six lines a bus, each line with its own drive
+.subckt drive6 i0 i1 i2 i3 i4 i5 o0 o1 o2 o3 o4 o5
+r0 i0 o0 1k
+r1 i1 o1 1k
+r2 i2 o2 1k
+r3 i3 o3 1k
+r4 i4 o4 1k
+r5 i5 o5 1k
+.ends drive6
+
+xdsp l_selp0  l_selp1  l_selp2  l_selp3  l_selp4  l_selp5  selp0  selp1  selp2  selp3  selp4  selp5  drive6
+xdsq l_selpb0 l_selpb1 l_selpb2 l_selpb3 l_selpb4 l_selpb5 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5 drive6
+xdsn l_seln0  l_seln1  l_seln2  l_seln3  l_seln4  l_seln5  seln0  seln1  seln2  seln3  seln4  seln5  drive6
+xdso l_selnb0 l_selnb1 l_selnb2 l_selnb3 l_selnb4 l_selnb5 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 drive6
+
+* logic outputs read by the benches
 cbs  bs   0 10f
 cstb stb  0 10f
 cdm  dmod 0 10f

@@ -40,9 +40,8 @@ xron   outn strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 xrdp   dp   strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdn   dn   strobeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire and junction load of the latch, 5 fF a node; with these the latch
-* decides in 0.45 to 1.3 ns at typical for inputs up to 97 mV, and with gate
-* and junction charge alone ngspice stopped more often (design note 22)
+* wire and junction load of the latch, 5 fF a node; with gate and junction
+* charge alone ngspice stopped more often (design note 22)
 xwop   outp vss cparasitic c=5f
 xwon   outn vss cparasitic c=5f
 xwdp   dp   vss cparasitic c=5f
@@ -51,8 +50,8 @@ xwlt   lt   vss cparasitic c=5f
 
 * ---------------------------------------------------------------- SR latch
 * Inverters keep the state-dependent gate load of the SR latch off the
-* regenerative nodes. Without them the threshold moved by 0.15 mV toward
-* the opposite of the last decision.
+* regenerative nodes, which would otherwise move the threshold with the
+* last decision (design note 6).
 xbpp   outpb outp vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xbpn   outpb outp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 xbnp   outnb outn vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u

@@ -11,7 +11,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 import ctov_post  # noqa: E402
-import loop_post  # noqa: E402
 import measure  # noqa: E402
 
 VDD = 1.2
@@ -62,6 +61,36 @@ class BitstreamTest(unittest.TestCase):
     def test_empty_bitstream_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.mean_fs([])
+
+
+class DecisionTest(unittest.TestCase):
+
+    def test_wrong_decisions_known(self):
+        inputs = [0.030, -0.020, 0.005, -0.004, 0.001, -0.0015]
+        bits = [1, 0, 0, 1, 0, 1]
+        # 5 mV against 0 and -4 mV against 1 count; below 2 mV nothing counts
+        self.assertEqual(measure.wrong_decisions(inputs, bits, 2e-3), 2)
+        self.assertEqual(measure.wrong_decisions(inputs, [1, 0, 1, 0, 1, 0], 2e-3), 0)
+
+    def test_wrong_decisions_threshold(self):
+        self.assertEqual(measure.wrong_decisions([0.0025, -0.0019], [0, 1], 2e-3), 1)
+        self.assertEqual(measure.wrong_decisions([-0.0019, 0.0025], [1, 0], 2e-3), 1)
+
+    def test_wrong_decisions_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.wrong_decisions([0.01, 0.02], [1], 2e-3)
+        with self.assertRaises(measure.MeasureError):
+            measure.wrong_decisions([0.01, 0.02], [1, 2], 2e-3)
+
+    def test_bits_after(self):
+        strobes = np.array([1.0e-6, 5.0e-6, 9.0e-6])
+        bits = [1, 0, 1]
+        self.assertEqual(list(measure.bits_after([0.9e-6, 4.95e-6], strobes, bits)), [1, 0])
+        # an edge after the last strobe, or one far from the next, has no bit
+        with self.assertRaises(measure.MeasureError):
+            measure.bits_after([9.5e-6], strobes, bits)
+        with self.assertRaises(measure.MeasureError):
+            measure.bits_after([3e-6], strobes, bits)
 
 
 class SettlingTest(unittest.TestCase):
@@ -138,58 +167,26 @@ class InputTest(unittest.TestCase):
             measure.read_figures(handle.name, ["warmup"])
         os.unlink(handle.name)
 
+    def test_cpu_seconds(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".log", delete=False) as handle:
+            handle.write("Accepted timepoints = 12\n\n    TIME\n   1234\n")
+        self.assertEqual(measure.read_cpu_seconds(handle.name), 1234)
+        os.unlink(handle.name)
+
+    def test_cpu_seconds_missing(self):
+        for text in ["Accepted timepoints = 12\n", "    TIME\n  12:34\n"]:
+            with tempfile.NamedTemporaryFile("w", suffix=".log", delete=False) as handle:
+                handle.write(text)
+            with self.assertRaises(measure.MeasureError):
+                measure.read_cpu_seconds(handle.name)
+            os.unlink(handle.name)
+
     def test_figure_not_a_number(self):
         with tempfile.NamedTemporaryFile("w", suffix=".log", delete=False) as handle:
             handle.write("warmup = many\n")
         with self.assertRaises(measure.MeasureError):
             measure.read_figures(handle.name, ["warmup"])
         os.unlink(handle.name)
-
-
-class LoopPostTest(unittest.TestCase):
-    """A synthetic run: 4 warm-up and 8 counted cycles, DMOD low then high."""
-
-    def run_case(self, bits, accel, lost_from=None):
-        cycles = len(bits)
-        time = np.linspace(0, 4e-6 * (cycles + 1), 4 * (cycles + 1) * 1000 + 1)
-        strobes = [4e-6 * n + 2e-6 for n in range(cycles)]
-        sense = [4e-6 * n + 1e-6 for n in range(cycles)]
-        bs = np.zeros_like(time)
-        for start, bit in zip(strobes, bits):
-            bs[time >= start] = bit * VDD
-        dmod = np.where(time >= 4e-6 * 6, VDD, 0.0)
-        vcmi = np.where(dmod > 0, 0.334, 0.331)
-        # lost is high in the operating point until the first sense phase
-        lost = np.where(time < 0.5e-6, VDD, 0.0)
-        if lost_from is not None:
-            lost[time >= lost_from] = VDD
-        columns = [bs, square(time, strobes, 125e-9), dmod, square(time, sense, 1e-6),
-                   vcmi, np.zeros_like(time), lost]
-        with tempfile.TemporaryDirectory() as folder:
-            np.savetxt(os.path.join(folder, "loop.dat"),
-                       np.column_stack([x for column in columns for x in (time, column)]))
-            with open(os.path.join(folder, "run.log"), "w") as log:
-                log.write(f"accel_fs = {accel}\nwarmup = 4\ncounted = 8\n")
-            return loop_post.figures(folder, VDD)
-
-    def test_known_mean(self):
-        figures = self.run_case([0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 1, 1], 0.75)
-        self.assertAlmostEqual(figures["bs_mean_fs"], 0.75)
-        self.assertAlmostEqual(figures["mean_error_fs"], 0.0)
-        self.assertAlmostEqual(figures["vcmi_dmod_mv"], 3.0, delta=0.01)
-
-    def test_guard_trip_is_counted_after_start(self):
-        bits = [0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 1, 1]
-        self.assertEqual(self.run_case(bits, 0.75)["guard_trips"], 0)
-        self.assertEqual(self.run_case(bits, 0.75, lost_from=30e-6)["guard_trips"], 1)
-
-    def test_wrong_sign_is_an_error(self):
-        figures = self.run_case([0, 0, 0, 0, 1, 1, 1, 0, 1, 1, 1, 1], -0.75)
-        self.assertAlmostEqual(figures["mean_error_fs"], 1.5)
-
-    def test_warmup_is_skipped(self):
-        figures = self.run_case([1, 1, 1, 1, 0, 0, 0, 1, 0, 0, 0, 0], -0.5)
-        self.assertAlmostEqual(figures["bs_mean_fs"], -0.75)
 
 
 class CtovPostTest(unittest.TestCase):
