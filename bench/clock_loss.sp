@@ -81,7 +81,7 @@ lkdn  xcore.xic.kdnl         xcore.vcm       1e6
 .csparam tgo1   = {tgo1}
 .csparam tstop2 = {tstop2}
 .csparam tgo2   = {tgo2}
-.tran 10n 4.1m 0 2u
+.tran 10n {tend} 0 2u
 .save v(n.xsens.nelem#xpos) v(l_ph3) v(l_ph4) v(l_ph7) v(lost) v(senp) v(senn)
 .control
 set num_threads=1
