@@ -14,13 +14,14 @@ SYNTH_SP  := $(LOGIC)/argkmod_digital.spice
 RTL       := rtl/argkmod_phases.sv rtl/argkmod_digital.sv
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 GDS       := $(BUILD)/layout/ota_ctov.gds
+PEX       := $(BUILD)/layout/ota_ctov_pex.spice
 PICTURE   := doc/ota_ctov_layout.png
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all osdi xspice synth gds png model unit logic-bench logic-bench-gates \
+.PHONY: all osdi xspice synth gds pex png model unit logic-bench logic-bench-gates \
         check signoff test demo corners clean
 
-all: osdi xspice synth gds
+all: osdi xspice synth gds pex
 
 # ---------------------------------------------------------------- sensor model
 osdi: $(OSDI)
@@ -66,6 +67,16 @@ gds: $(GDS)
 $(GDS): layout/ota_ctov.py cir/ota_ctov.sp cir/tg_cmfb.sp
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r layout/ota_ctov.py -rd out=$@
+
+# Magic's extraction keeps every finger as its own instance, three times
+# the devices of the schematic, which tripled the time of every bench on
+# the amplifier. With capacitance only, the fingers of a device see the
+# same nets, so they are merged into one instance with m.
+pex: $(PEX)
+
+$(PEX): $(GDS) layout/merge_fingers.py
+	signoff extract signoff/ota_ctov.toml ota_ctov --to $(BUILD)/layout/magic
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/layout/magic/ota_ctov.spice $@
 
 png: $(GDS)
 	$(KLAYOUT) -r layout/picture.py -rd gds=$(GDS) -rd out=$(PICTURE)

@@ -2,8 +2,9 @@
 # run_times.py  elapsed time of every simulation in a sign-off run
 # ======================================================================
 """Each run folder of a sign-off holds run.log.cmd, written as the run starts,
-and run.log, closed as it ends. With one run a core, the difference is
-the CPU time of that run."""
+and run.log, closed as it ends (command.log.cmd and command.log for a
+command bench). With one run a core, the difference is the CPU time of
+that run."""
 
 import os
 import sys
@@ -15,13 +16,18 @@ class RunTimeError(Exception):
 
 def run_seconds(folder):
     """Elapsed seconds of one run folder."""
+    for log in ("run.log", "command.log"):
+        if os.path.exists(os.path.join(folder, log + ".cmd")):
+            break
+    else:
+        raise RunTimeError(f"{folder}: neither run.log.cmd nor command.log.cmd")
     try:
-        start = os.stat(os.path.join(folder, "run.log.cmd")).st_mtime
-        end = os.stat(os.path.join(folder, "run.log")).st_mtime
+        start = os.stat(os.path.join(folder, log + ".cmd")).st_mtime
+        end = os.stat(os.path.join(folder, log)).st_mtime
     except OSError as error:
         raise RunTimeError(f"{folder}: {error}") from error
     if end < start:
-        raise RunTimeError(f"{folder}: run.log is older than run.log.cmd")
+        raise RunTimeError(f"{folder}: {log} is older than {log}.cmd")
     return end - start
 
 

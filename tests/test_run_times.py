@@ -11,10 +11,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import run_times  # noqa: E402
 
 
-def make_run(root, bench, run, start, end):
+def make_run(root, bench, run, start, end, log="run.log"):
     folder = os.path.join(root, bench, run)
     os.makedirs(folder)
-    for name, stamp in (("run.log.cmd", start), ("run.log", end)):
+    for name, stamp in ((log + ".cmd", start), (log, end)):
         path = os.path.join(folder, name)
         open(path, "w").close()
         os.utime(path, (stamp, stamp))
@@ -32,6 +32,11 @@ class RunTimesTest(unittest.TestCase):
         self.assertEqual(times["noise"], [30])
         lines = run_times.table(times)
         self.assertTrue(lines[-1].endswith("30.5"))
+
+    def test_command_bench(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_run(root, "power", "typical", 100, 1000, log="command.log")
+            self.assertEqual(run_times.bench_times(root)["power"], [900])
 
     def test_end_before_start_fails(self):
         with tempfile.TemporaryDirectory() as root:

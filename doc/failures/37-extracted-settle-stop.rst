@@ -9,8 +9,12 @@ the bench has no XSPICE part and trtol is already 7; reltol 1e-4 failed
 the transient operating point, and trapezoidal integration stopped at
 2.1 us.
 
-Fix: the transient takes steps of at most 10 ns. The run then ends at
-every corner and in four slow mismatch samples, in 43 s at typical. At
-typical with the same steps the extracted amplifier gives a settling error
-of 1.1e-4 % and a gain of 1.693 mV/fF, the schematic 7.9e-5 % and
-1.701 mV/fF.
+A first fix limited the transient to steps of at most 10 ns. The run
+then ended at every corner and in four slow mismatch samples, and at
+typical the extracted amplifier gave a settling error of 1.1e-4 % and a
+gain of 1.693 mV/fF, the schematic 7.9e-5 % and 1.701 mV/fF.
+
+The bench now holds its capacitor-only nodes at DC with chokes and runs
+at a relative tolerance of 1e-4 without the step limit (design note 42).
+On the extracted amplifier it then ran to its end at the three corners
+and in all 40 slow mismatch runs.
