@@ -15,7 +15,6 @@ instance with ``m``. The junction areas and perimeters are summed on each
 side and given per finger, and every wiring capacitor is kept.
 ``make pex`` runs signoff's extraction of the block and the merge, and
 ``signoff/argkmod.toml`` simulates the merged netlist, which signoff
-matches against the schematic. On it ``stability`` took 67 s at typical
-with every margin equal to six digits to that on the unmerged netlist,
-and ``noise`` took 30 s
-for 2.20 aF/rtHz.
+matches against the schematic. On it ``stability`` took 67 s at typical,
+with every margin equal to six digits to that of the unmerged netlist,
+and ``noise`` took 30 s for 2.20 aF/rtHz.
