@@ -65,6 +65,19 @@ rnb5 snb5 selnb5 1k
 rp5  sp5  selp5  1k
 rpb5 spb5 selpb5 1k
 
+* ---------------------------------------------------------------- operating point
+* In the safe state the CMFB gates, the held integrator plates and the
+* difference plates of the compensator see only capacitors. 1 MH chokes
+* tie them to their settled levels at DC (design note 42); over the run
+* each carries a constant current of picoamperes.
+lcm1  xcore.xctov.xota.cmfb  xcore.vcmfb_ref 1e6
+lcm2  xcore.xic.xota2.cmfb   xcore.vcmfb_ref 1e6
+lcm3  xcore.xic.xota3.cmfb   xcore.vcmfb_ref 1e6
+lf2p  xcore.xic.f2p          xcore.vcm       1e6
+lf2n  xcore.xic.f2n          xcore.vcm       1e6
+lkdp  xcore.xic.kdpl         xcore.vcm       1e6
+lkdn  xcore.xic.kdnl         xcore.vcm       1e6
+
 * ---------------------------------------------------------------- runs
 * The first run holds code 0 for four cycles while the common mode of the
 * C-to-V settles from its operating point, and is read in cycles 4 to 7.
