@@ -75,6 +75,12 @@ lf2n  xcore.xic.f2n          xcore.vcm       1e6
 lkdp  xcore.xic.kdpl         xcore.vcm       1e6
 lkdn  xcore.xic.kdnl         xcore.vcm       1e6
 
+* The run starts as if the clock had been running, with the e1-low timer
+* of the guard empty, because a release of every line at the first edge
+* stopped runs on a Newton step to NaN (design note 27). Each restart
+* after a stop still releases the guard from its tripped state.
+.ic v(xcore.xdrv.ta)=0
+
 * ---------------------------------------------------------------- run
 .option method=gear reltol=2e-3
 .csparam tstop1 = {tstop1}

@@ -57,6 +57,13 @@ lf2n  xcore.xic.f2n          xcore.vcm       1e6
 lkdp  xcore.xic.kdpl         xcore.vcm       1e6
 lkdn  xcore.xic.kdnl         xcore.vcm       1e6
 
+* The operating point has the phases static with e1 low, so the guard of
+* phase_drv would start tripped and release every line at once at the
+* first e1 edge, where runs stopped on a Newton step to NaN (design note
+* 27). The run starts as if the clock had been running, with the e1-low
+* timer empty.
+.ic v(xcore.xdrv.ta)=0
+
 * ---------------------------------------------------------------- run
 * The differential output is some 30 mV on nodes near 0.35 V, so the
 * default reltol of 1e-3 leaves errors of 0.02 % in the settling figure

@@ -78,6 +78,13 @@ lf2n  xcore.xic.f2n          xcore.vcm       1e6
 lkdp  xcore.xic.kdpl         xcore.vcm       1e6
 lkdn  xcore.xic.kdnl         xcore.vcm       1e6
 
+* The operating point has the phases static with e1 low, so the guard of
+* phase_drv would start tripped and release every line at once at the
+* first e1 edge, where runs stopped on a Newton step to NaN (design note
+* 27). The run starts as if the clock had been running, with the e1-low
+* timer empty.
+.ic v(xcore.xdrv.ta)=0
+
 * ---------------------------------------------------------------- runs
 * The first run holds code 0 for four cycles while the common mode of the
 * C-to-V settles from its operating point, and is read in cycles 4 to 7.

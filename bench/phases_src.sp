@@ -40,3 +40,17 @@ rekv sekv ph7  1k
 rr1a sr1a ph8  1k
 rs1b ss1b ph9  1k
 rq1  sq1  ph10 1k
+
+* wire from the logic to phase_drv; without it a run could stop on a
+* Newton step to NaN at the end of a source edge (design note 42)
+xwph0  ph0  0 cparasitic c=20f
+xwph1  ph1  0 cparasitic c=20f
+xwph2  ph2  0 cparasitic c=20f
+xwph3  ph3  0 cparasitic c=20f
+xwph4  ph4  0 cparasitic c=20f
+xwph5  ph5  0 cparasitic c=20f
+xwph6  ph6  0 cparasitic c=20f
+xwph7  ph7  0 cparasitic c=20f
+xwph8  ph8  0 cparasitic c=20f
+xwph9  ph9  0 cparasitic c=20f
+xwph10 ph10 0 cparasitic c=20f

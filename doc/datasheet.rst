@@ -57,21 +57,26 @@ forces the safe state 3.4 to 6 us after the last edge.
 3 Blocks
 --------
 
-Each block is one SPICE subcircuit in ``cir/``.
+Each block is one SPICE subcircuit in ``cir/``. The C-to-V amplifier is
+also drawn, and every bench simulates its extracted netlist.
 
 =============  ==============================================================
 Block          Contents
 =============  ==============================================================
 tg_s/m/l       transmission gates in three sizes
+tg_cmfb        minimum transmission gate of the switched-capacitor CMFB
 mux            sense, feedback and modulation switches of the sensor nodes
-ota_ctov       folded-cascode OTA, PMOS input, switched-capacitor CMFB
-ctov           C-to-V stage with CDS hold CH1 = 5 pF and CF1 = 0.5 pF
-odac           two binary MIM arrays, 0.25 fF LSB at the sensor, +-63 LSB
+ota_ctov       folded-cascode OTA, PMOS input, switched-capacitor CMFB,
+               drawn (53.6 x 117.4 um)
+ctov           C-to-V stage with CDS hold CH1 = 8 pF and CF1 = 0.5 pF
+odac           two binary arrays of 1.45 um MIM units, 0.25 fF LSB at the
+               sensor, +-63 LSB
 ota_sc         smaller folded-cascode OTA of the integrator and compensator
 intcomp        integrator (0.25 pF into 1 pF) and lead compensator
 comparator     preamplifier, regenerative latch and SR latch
-bias           current mirrors from IBIAS, cascode biases, VCM and a
-               buffered VCMI
+bias           current mirrors from IBIAS, cascode biases, VCM, a buffered
+               VCMI and a decoupled VREF/16
+drv_low/high   phase line drivers, low or high while the clock is lost
 phase_drv      eleven line drivers and the clock-loss guard
 =============  ==============================================================
 
@@ -91,7 +96,7 @@ Quantity                 Value
 Supply, temperature      1.08 to 1.32 V, -20 to 85 C
 Sampling rate            250 kHz, 32 ticks of 125 ns a cycle
 Full scale               8 g, the average feedback force at VREF = 1.0 V
-C-to-V                   CF1 = 0.5 pF, CH1 = 5 pF a side
+C-to-V                   CF1 = 0.5 pF, CH1 = 8 pF a side
 Integrator               0.25 pF into 1 pF
 Compensator              Ki : Kp : Kd = 0.2 : 2 : 16 against the C-to-V output
 ODAC                     0.25 fF a step, signed code of -63 to +63

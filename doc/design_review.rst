@@ -11,7 +11,9 @@ Design review
 The plan of the readout was read against the specification by reviewers
 who had no part in it, and each fault that could be shown with a concrete
 case was fixed in the plan. A second reading of the plan and the
-specification added the cases R1 to R3. The table below lists every
+specification added the cases R1 to R3. A reading of the first circuit's
+netlists and waveforms added RV1 to RV6, and a reading of the revised
+plan RV7 to RV10. The table below lists every
 finding, its severity, the fix or the reason for none, and the test or run
 that covers it. A status of *pending* names the row of ``signoff/pending``
 that holds it open. Figures in the status column come from the sign-off
@@ -137,3 +139,104 @@ UTC), whose results are also in the README.
        guard stays active in every bench.
      - ``loop`` (figure guard_trips) and ``clock_loss``
      - done; guard_trips is 0 in every loop run that finishes
+   * - RV1
+     - With the loop benches' long steps ngspice held or reversed the
+       comparator latch, and 9 of the first 32 bits of ``loop_typical``
+       disagreed with the sign of the compensator output at the strobe.
+     - high
+     - The whole-readout benches force a time point every 200 ps from
+       4.4 to 8.4 ns after the clock edge of tick 15, which covers the
+       latch decision at every corner, and run at a truncation tolerance
+       of 7 (design note 24). ``loop_post.py`` counts bits against the
+       sign of the compensator output where it is at least 2 mV.
+     - rows wrong_decisions and wrong_decisions_typical
+     - {RV1}
+   * - RV2
+     - ``loop`` stopped in the first cycle at typical and slow, and 5 of
+       the 40 slow mismatch runs of ``ctov_settle`` stopped, on a Newton
+       step that the kit's MOS model turns into NaN.
+     - high
+     - A truncation tolerance of 7 in the whole-readout benches, the
+       guard timer of the loop benches started empty (design note 27),
+       and in ``ctov_settle`` and ``clock_loss`` 1 MH chokes that hold the
+       capacitor-only nodes at DC (design notes 42 and 44). A stop is a
+       failure, never a skipped figure.
+     - ``loop`` at every corner, the 40 slow mismatch runs of
+       ``ctov_settle``
+     - {RV2}
+   * - RV3
+     - The 1.6 um ODAC unit gave 0.30 fF at the sensor, not 0.25 fF, so
+       the preset code cancelled 8.9 fF of a 7.5 fF mismatch.
+     - high
+     - A 1.45 um unit, vr16 decoupled by 2 pF so that switch feedthrough
+       no longer enlarges the step (design note 25), an ``odac`` bench
+       that measures the LSB at every corner, and loop benches that
+       preset the nearest code at the LSB that the kit's MIM density of
+       the corner gives.
+     - row odac_lsb, ``odac`` at every corner, ``loop``
+     - {RV3}
+   * - RV4
+     - The noise bench had no valid operating point, carried the
+       summing-node reset with a gain of 13.6 although CDS cancels it,
+       missed the CF1 plate reset and counted the integrator output
+       noise, so its 6.3 aF/rtHz did not measure the design.
+     - high
+     - Every configuration is checked for conducting pairs and an output
+       common mode within 20 mV of vcm before a figure is printed, the
+       transfer gains follow charge conservation with the measured input
+       capacitance, each has a test on a known case, and CH1 is 8 pF for
+       margin (design notes 30 to 32).
+     - row noise, ``tests/test_noise_estimate.py``
+     - {RV4}
+   * - RV5
+     - No bench opened the amplifiers in their unity feedback of 1A,
+       where the feedback factor and so the phase lag are largest.
+     - medium
+     - ``stability`` also opens each amplifier in its 1A connection with
+       its real load (design note 33).
+     - rows ctov_1a_stability, integrator_1a_stability and
+       compensator_1a_stability
+     - {RV5}
+   * - RV6
+     - The sign-off run used 136 core-minutes, and the fixes of RV1 and
+       RV2 add to every whole-readout run, while a later machine may have
+       2 cores for CI's 120 minutes.
+     - medium
+     - ``make signoff`` prints the CPU time of the whole run and the time
+       of every simulation by bench (``flow/run_times.py``).
+     - the CI log and the results table of the README
+     - {RV6}
+   * - RV7
+     - The whole-readout runs with their breakpoints, the model, the
+       ``odac`` bench and the drawn OTA would take the run to about 240
+       core-minutes.
+     - high
+     - The 40 mismatch runs of ``ctov_settle`` settle only and measure the
+       second sense phase, the DMOD comparison moved to ``odac``, the
+       latch window is 4 ns, the comparator bisection runs 11 steps of
+       1 us, and ``clock_loss`` forces its time points only while the
+       clock runs.
+     - the CI log and the results table of the README
+     - {RV7}
+   * - RV8
+     - No update gain of the offset loop met 32 dB as first planned.
+     - high
+     - Belongs to the offset loop of the next release: the excess enters
+       at fraction bit 5, and the model steps the mechanics once a phase.
+     - ``model`` bench, logic bench
+     - pending: the offset loop and its model are not built yet
+   * - RV9
+     - Routes on Metal1 to Metal3 alone cannot reach the MIM plates of
+       the CMFB capacitors.
+     - medium
+     - ``layout/ota_ctov.py`` stacks vias up to Metal5 and TopMetal1 at
+       each capacitor, mirrored about the axis of the pair.
+     - LVS of ``signoff/ota_ctov.toml``
+     - {RV9}
+   * - RV10
+     - An input step inside a window moves the ODAC code by up to 4 LSB.
+     - medium
+     - Belongs to the offset loop of the next release: each window's
+       excess is clamped to +-4 counts.
+     - model case with a 1 g step, logic bench case
+     - pending: the offset loop and its model are not built yet
