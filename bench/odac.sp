@@ -90,8 +90,10 @@ lkdn  xcore.xic.kdnl         xcore.vcm       1e6
 * C-to-V settles from its operating point, and is read in cycles 4 to 7.
 * The known step gives the C-to-V gain, so every figure is referred to the
 * sensor without a model of that gain. The second run has DMOD high and is
-* read against the first in cycle 1, which ends at 7 us.
-.option method=gear
+* read against the first in cycle 1, which ends at 7 us. The relative
+* tolerance is 3e-4: at 1e-3 the typical run stopped at a phase edge, and
+* at 1e-4 the fast one did (design note 47).
+.option method=gear reltol=3e-4
 .csparam cstep = {cstep}
 .tran 50n 31u
 .save v(xcore.cp) v(xcore.cn) v(ph9)

@@ -56,9 +56,9 @@ xr3     vr16  vss   vss rppd w=0.5u l=57.5u
 * vcm decoupling, 2 pF
 xcvcm   vcm   vss   cap_cmim w=36u l=36u
 
-* vr16 decoupling, 2 pF. Without it the gate feedthrough of the switches
-* that open at the start of 1B lifted vr16 by some 17 mV just as the
-* summing nodes were isolated, and the ODAC moved 6 to 9% too much charge.
+* vr16 decoupling, 2 pF, so that the feedthrough of the switches that
+* open at the start of 1B does not lift vr16 while the summing nodes are
+* isolated (design note 25)
 xcvr16  vr16  vss   cap_cmim w=36u l=36u
 
 * ---------------------------------------------------------------- vcmi buffer

@@ -105,14 +105,36 @@ Bias                     IBIAS = 5 uA, VCM = VREF/3 buffered as VCMI
 Clock-loss guard         safe state 3.4 to 6 us after the last e1 edge
 =======================  ====================================================
 
-5 Limitations of this release
+5 Layout
+--------
+
+The C-to-V amplifier is drawn by ``layout/ota_ctov.py`` with the kit's
+PCells, 53.6 by 117.4 um. The input pair is a common-centroid array with
+dummies in its own n-well on the tail, the sinks and current sources are
+interleaved rows with dummies, and the CMFB capacitors lie symmetrically
+about the axis of the pair with via stacks up to TopMetal1. Every bench
+simulates its extracted netlist, with the fingers of each device merged.
+The layout is shown below.
+
+.. image:: ota_ctov_layout.png
+   :width: 50%
+
+6 Limitations of this release
 -----------------------------
 
 The offset loop is open: the ODAC code comes from ODAC_PRESET and
 ODAC_CODE, and a positive code cancels a positive mismatch between the
-mass and SENP. The error model, the C-to-V OTA layout and the flow of the
-logic follow in a later release.
+mass and SENP. The error model, the correlator and the flow of the logic
+follow in a later release. The other blocks are schematic netlists with
+junction areas and estimated wire loads.
 
-The input-referred noise estimate is above the specification. Runs of the
-whole readout can stop in ngspice (design note 22), so the bitstream row
-has no figure at the typical and slow corners yet.
+The C-to-V offset at code 0 is -0.08 fF with the drawn amplifier, well
+inside the 0.3 fF that the loop allows, but four slow mismatch samples
+spread it from -0.25 to +0.39 fF. The offset loop of the next release
+removes it together with the bondwire mismatch.
+
+Runs of the whole readout can stop in ngspice when a Newton step sends a
+node of the kit's MOS model to NaN. The benches avoid the known cases
+(design notes 22, 27, 42 and 44), and every run of the sign-off reaches
+its end, but at the crossings of slow process with cold or with fast
+passives the clock-loss bench still stops (design note 46).

@@ -17,14 +17,26 @@ leakage and gmin, so Newton started the transient from amplifiers with
 their sinks off, and at the tighter tolerance it often found no point at
 all.
 
-Fix: 1 MH chokes tie these nodes to their settled levels (vcmfb_ref and
-vcm) at DC. Over the run each carries a constant current of picoamperes,
-so the transient is unchanged. With the chokes the operating point
-converges without stepping, the bench runs at a relative tolerance of
-1e-4, and all 40 slow mismatch runs finish and settle (worst 7.4e-5 %, in
-``signoff sim signoff/argkmod.toml ctov_settle --corner slow`` of
-2026-12-20 at 12:47 UTC). To keep the CPU time within the budget the
-figure is taken in the second sense phase instead of the third. The
-second phase already settles to 6e-6 % in the run that stopped, and its
-gain reads 0.7 % above that of the third phase, so a gain taken from this
-bench carries that much CMFB start-up.
+Fix, in three parts, each found when the one before was not enough:
+
+- 1 MH chokes tie these nodes to their settled levels (vcmfb_ref and vcm)
+  at DC. Over the run each carries a constant current of picoamperes, so
+  the transient is unchanged. The bench then runs at a relative
+  tolerance of 1e-4.
+- With the drawn amplifier the slow run stopped again 10 ns after the
+  first phase edge. The operating point has e1 low, so the guard timer of
+  phase_drv starts tripped and releases every line at once at the first
+  edge, the stop of design note 27. The run now starts with that timer
+  empty, as the loop benches do.
+- Three of 40 fast mismatch runs then stopped at the end of a 1 ns
+  source edge on a phase line. Each line now carries 20 fF for its wire
+  from the logic, as the real lines do, and those runs finish.
+
+With all three the 40 slow mismatch runs finish and settle (worst
+2.9e-4 %), in ``signoff sim signoff/argkmod.toml ctov_settle --corner
+slow`` of 2026-12-20 at 16:08 UTC. The ``odac`` bench, which starts from
+the same safe state, takes the same three measures. To keep the CPU time
+within the budget the figure is taken in the second sense phase instead
+of the third. In the run that first stopped, the second phase already
+settled to 6e-6 %, and its gain read 0.7 % above that of the third
+phase, so a gain taken from this bench carries that much CMFB start-up.
