@@ -19,7 +19,7 @@ Cause: the Newton step to NaN of design note 22. Which run it strikes
 depends on the exact step sequence, so each change of options moves it.
 
 Fix: a relative tolerance of 3e-4. Every run of the sign-off set then
-ends (typical, slow, fast and the four slow mismatch samples, in
-``signoff sim signoff/argkmod.toml odac`` of 2026-12-20 at 16:49 and
-16:54 UTC), at 96 to 117 s of CPU a run. The offset figure at this
+ends, in two runs of ``signoff sim signoff/argkmod.toml odac`` on
+2026-12-20: the slow corner with its four mismatch samples, and then
+typical and fast, started at 16:54 UTC. Each run took 96 to 117 s of CPU. The offset figure at this
 tolerance is good to about 0.1 mV, some 0.06 fF at the sensor.
