@@ -10,7 +10,10 @@ Block figures
 
 The transmission gates are sized for their worst node voltage at the slow
 corner. The on-resistances below come from a DC operating point of each
-gate with 1 mV across it and its enable at the supply.
+gate with 1 mV across it and its enable at the supply. These runs, and
+those of the bias levels below, were made on 2026-12-20 while the blocks
+were reworked. No committed bench makes them, so the sign-off does not
+check them again.
 
 ======  ============================  =========  ========  ========
 Gate    Node voltage                  Typical    Slow      Fast
@@ -82,16 +85,18 @@ within 20 mV of vcm. The samples reach the C-to-V output as follows.
 Each variance is folded into 0 to fs/2, the variances are added, and the
 sum is referred to the input through the C-to-V gain. The gains are read
 from an AC run in 1B, so Cs and Cg are those of the transistors and
-wiring. With CH1 at 8 pF the terms at the typical corner are these.
+wiring. The terms at the typical corner, with CH1 at 8 pF and the
+extracted C-to-V amplifier, are these, from the sign-off run of
+2026-12-20 started at 16:15 UTC.
 
 ===============================  ===============
 Term                             aF/rtHz
 ===============================  ===============
-C-to-V held sample (held)        1.79
-sense phase (sense)              1.10
+C-to-V held sample (held)        1.76
+sense phase (sense)              1.08
 integrator held sample           0.49
 integrator in 1B                 0.57
-total (cin)                      2.23
+total (cin)                      2.20
 ===============================  ===============
 
 The gains that produced them are listed below.
@@ -99,16 +104,17 @@ The gains that produced them are listed below.
 =================================  ==============
 Gain                               Value
 =================================  ==============
-held gain G                        14.42
-summing capacitance Cs             6.38 pF
-C-to-V input capacitance Cg        197 fF
+held gain G                        14.29
+summing capacitance Cs             6.34 pF
+C-to-V input capacitance Cg        185 fF
 integrator held gain               1.32
-C-to-V gain                        1.692 mV/fF
+C-to-V gain                        1.690 mV/fF
 =================================  ==============
 
-CH1 was 5 pF before. The held term was then 2.14 aF/rtHz and the total
-2.53 aF/rtHz. A run with 12 pF gave 1.54 and 2.03. CH1 carries no DC
-current, so the power does not change.
+Runs of the noise bench on the schematic amplifier, made while CH1 was
+chosen and not part of a sign-off, gave a held term of 2.14 aF/rtHz and a
+total of 2.53 aF/rtHz with CH1 at 5 pF, and 1.54 and 2.03 with 12 pF. CH1
+carries no DC current, so the power does not change.
 
 5 Unity-feedback margins in 1A
 ------------------------------
@@ -118,12 +124,13 @@ feedback factor. The stability bench opens each output there with the
 loads of the circuit: CH1 and the summing net for the C-to-V, CH2 and
 the integrating and input capacitors for the integrator, and the
 compensator's input capacitors and the comparator. The margins with CH1
-at 8 pF are these.
+at 8 pF and the extracted C-to-V amplifier, from the same sign-off run,
+are these.
 
 ===============  =========  =========  =========
 Amplifier        Typical    Slow       Fast
 ===============  =========  =========  =========
-C-to-V           88.6 deg   92.2 deg   85.4 deg
+C-to-V           88.2 deg   91.9 deg   84.6 deg
 integrator       88.3 deg   93.0 deg   85.1 deg
 compensator      86.2 deg   91.9 deg   79.7 deg
 ===============  =========  =========  =========

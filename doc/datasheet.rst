@@ -52,7 +52,10 @@ Phase  Ticks     Action
 Reset and a stopped clock give the safe state, in which every sensor node
 is at 0 and the switched-capacitor stages are in reset. The clock-loss
 guard in ``phase_drv`` restarts two timers on each edge of line e1 and
-forces the safe state 3.4 to 6 us after the last edge.
+forces the safe state 3.4 to 6 us after the last edge. The edge delay and
+the timeout come from runs made while these drivers were sized (design
+note 07 for the timeout), which no committed bench repeats; the sign-off
+judges the guard by the mass excursion of the ``clock_loss`` bench.
 
 3 Blocks
 --------
@@ -135,6 +138,8 @@ removes it together with the bondwire mismatch.
 
 Runs of the whole readout can stop in ngspice when a Newton step sends a
 node of the kit's MOS model to NaN. The benches avoid the known cases
-(design notes 22, 27, 42 and 44), and every run of the sign-off reaches
-its end, but at the crossings of slow process with cold or with fast
-passives the clock-loss bench still stops (design note 46).
+(design notes 22, 27, 42, 44 and 47), and every run of the sign-off
+reaches its end. At the two crossings of the fast process with the
+opposite supply and passives, outside the locked corners, the ``odac``
+bench still stops (design note 46); every other bench ends there and
+meets its rows.

@@ -17,8 +17,9 @@ plan RV7 to RV10. The table below lists every
 finding, its severity, the fix or the reason for none, and the test or run
 that covers it. A status of *pending* names the row of ``signoff/pending``
 that holds it open. Figures in the status column come from the sign-off
-run of 2026-12-20 (``signoff run signoff/argkmod.toml``, started at 03:56
-UTC), whose results are also in the README.
+run of 2026-12-20 started at 16:15 UTC (``make signoff``), whose results
+are also in the README, except those of the ``odac`` bench, which come from
+its ``signoff sim`` runs of the same day (design note 47).
 
 .. list-table::
    :header-rows: 1
@@ -37,11 +38,11 @@ UTC), whose results are also in the README.
        gave 2.9.
      - high
      - Each sampled variance is carried to the C-to-V output with its own
-       gain (Csum/CF1 for the reset and for the held sample), and CH1 is
-       5 pF a side.
+       gain: the summing-node reset cancels, the held sample returns with
+       the held gain G of about 14, and CH1 is 8 pF a side (RV4).
      - ``noise`` bench, which prints each term; ``tests/test_noise_estimate.py``
        checks the arithmetic on a kT/C case
-     - done; the estimate is 6.3 aF/rtHz at typical, so the row noise is pending
+     - done; 2.20 aF/rtHz at typical
    * - DR2
      - A sign decision of the correlator every window cannot resolve one
        ODAC LSB, and a code that toggles between neighbours cannot reach
@@ -61,7 +62,7 @@ UTC), whose results are also in the README.
        stages in reset. The guard in ``phase_drv`` restarts its timers on
        the edges of line e1, which the logic bridges every 2 us.
      - ``clock_loss`` bench at the fast corner
-     - done; 0.015 d0 at fast
+     - done; 0.0049 d0 at fast
    * - DR4
      - In overload, or with MOD_EN low, the offset loop steps on windows
        that carry no offset information and walks the code to a rail.
@@ -80,7 +81,7 @@ UTC), whose results are also in the README.
        comes from the loop model, and the logic runs on transistors in the
        power bench alone.
      - CPU time of every bench in the results table of the README
-     - done; the time of every bench is in the README
+     - done; the time of every bench is in the README (RV6, RV7)
    * - DR6
      - A common-mode cancelling capacitor lifts the summing nodes at the
        start of 1B and the PMOS tail leaves saturation at 1.08 V, and a
@@ -91,7 +92,7 @@ UTC), whose results are also in the README.
        cycle, and VCMI is buffered.
      - ``ctov_settle`` at the slow corner with 40 mismatch runs; ``loop``
        prints the VCMI shift between cycles with DMOD low and high
-     - done; 35 of the 40 mismatch runs finish and settle, 5 stop in ngspice (row pending); VCMI moves by 0.014 mV with DMOD at typical
+     - done; all 40 mismatch runs finish and settle, worst 2.9e-4 %; VCMI moves by 0.013 to 0.080 mV with DMOD
    * - DR7
      - CF1 is a MIM capacitor, so the C-to-V gain moves by -9 to +11% with
        the capacitor corner, which a model without that corner cannot
@@ -120,16 +121,17 @@ UTC), whose results are also in the README.
        the cancelling code, with the negative pair at the slow corner and
        the positive pair elsewhere and in ``loop_typical``.
      - ``loop``, ``loop_typical``
-     - done; loop_typical and loop at fast meet 0.02 FS, loop at typical and slow stop in ngspice (row pending)
+     - done; loop_typical and loop at every corner give a mean error of 0 with codes +30, -27 and +33
    * - R2
      - No transistor run has DMOD low, so an error of the C-to-V that
        follows DMOD, which the offset loop reads as offset, goes unseen.
      - high
-     - ``ctov_settle`` runs the C-to-V at a fixed proof-mass position with
-       DMOD low and high and prints the shift in aF, in every mismatch
-       run. The figure becomes a parameter of the offset loop in the model.
-     - ``ctov_settle`` (figure dmod_shift_af)
-     - bench done, at most 1.7 aF over the 35 mismatch runs that finish, against the 31 aF that would break 32 dB; model parameter pending with the model
+     - ``odac`` runs the C-to-V at a fixed proof-mass position with DMOD
+       low and high and prints the shift in aF at every corner and in four
+       slow mismatch runs. The figure becomes a parameter of the offset
+       loop in the model.
+     - ``odac`` (figure dmod_shift_af, stretch row odac_dmod_shift)
+     - bench done, -0.025 to +0.200 aF over the slow mismatch runs; model parameter pending with the model
    * - R3
      - A guard timed from CLK edges trips in the whole-readout bench, where
        CLK is an event source and only the phases are bridged.
@@ -138,7 +140,7 @@ UTC), whose results are also in the README.
        e1, and its timeout stays between 2 and 10 us at every corner. The
        guard stays active in every bench.
      - ``loop`` (figure guard_trips) and ``clock_loss``
-     - done; guard_trips is 0 in every loop run that finishes
+     - done; guard_trips is 0 in every loop run
    * - RV1
      - With the loop benches' long steps ngspice held or reversed the
        comparator latch, and 9 of the first 32 bits of ``loop_typical``
@@ -150,7 +152,7 @@ UTC), whose results are also in the README.
        of 7 (design note 24). ``loop_post.py`` counts bits against the
        sign of the compensator output where it is at least 2 mV.
      - rows wrong_decisions and wrong_decisions_typical
-     - {RV1}
+     - done; 0 wrong decisions in every loop run
    * - RV2
      - ``loop`` stopped in the first cycle at typical and slow, and 5 of
        the 40 slow mismatch runs of ``ctov_settle`` stopped, on a Newton
@@ -163,7 +165,7 @@ UTC), whose results are also in the README.
        failure, never a skipped figure.
      - ``loop`` at every corner, the 40 slow mismatch runs of
        ``ctov_settle``
-     - {RV2}
+     - done; every run of the sign-off reaches its end
    * - RV3
      - The 1.6 um ODAC unit gave 0.30 fF at the sensor, not 0.25 fF, so
        the preset code cancelled 8.9 fF of a 7.5 fF mismatch.
@@ -174,7 +176,7 @@ UTC), whose results are also in the README.
        preset the nearest code at the LSB that the kit's MIM density of
        the corner gives.
      - row odac_lsb, ``odac`` at every corner, ``loop``
-     - {RV3}
+     - done; 0.2510 fF at typical, 0.2742 at slow, 0.2269 at fast
    * - RV4
      - The noise bench had no valid operating point, carried the
        summing-node reset with a gain of 13.6 although CDS cancels it,
@@ -187,7 +189,7 @@ UTC), whose results are also in the README.
        capacitance, each has a test on a known case, and CH1 is 8 pF for
        margin (design notes 30 to 32).
      - row noise, ``tests/test_noise_estimate.py``
-     - {RV4}
+     - done; 2.20 aF/rtHz at typical against the target of 3
    * - RV5
      - No bench opened the amplifiers in their unity feedback of 1A,
        where the feedback factor and so the phase lag are largest.
@@ -196,7 +198,7 @@ UTC), whose results are also in the README.
        its real load (design note 33).
      - rows ctov_1a_stability, integrator_1a_stability and
        compensator_1a_stability
-     - {RV5}
+     - done; at least 79.7 deg at every corner
    * - RV6
      - The sign-off run used 136 core-minutes, and the fixes of RV1 and
        RV2 add to every whole-readout run, while a later machine may have
@@ -205,7 +207,7 @@ UTC), whose results are also in the README.
      - ``make signoff`` prints the CPU time of the whole run and the time
        of every simulation by bench (``flow/run_times.py``).
      - the CI log and the results table of the README
-     - {RV6}
+     - done; 168 core-minutes in the sign-off run of 16:15 UTC
    * - RV7
      - The whole-readout runs with their breakpoints, the model, the
        ``odac`` bench and the drawn OTA would take the run to about 240
@@ -217,7 +219,7 @@ UTC), whose results are also in the README.
        1 us, and ``clock_loss`` forces its time points only while the
        clock runs.
      - the CI log and the results table of the README
-     - {RV7}
+     - open: the whole run fits 180 core-minutes (about 172), but the loop runs take 100.5 against 80 and the small benches 24.5 against 15; listed in ``signoff/pending``
    * - RV8
      - No update gain of the offset loop met 32 dB as first planned.
      - high
@@ -232,7 +234,7 @@ UTC), whose results are also in the README.
      - ``layout/ota_ctov.py`` stacks vias up to Metal5 and TopMetal1 at
        each capacitor, mirrored about the axis of the pair.
      - LVS of ``signoff/ota_ctov.toml``
-     - {RV9}
+     - done; LVS matches 44 devices and 15 ports
    * - RV10
      - An input step inside a window moves the ODAC code by up to 4 LSB.
      - medium

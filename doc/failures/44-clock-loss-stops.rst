@@ -25,12 +25,20 @@ trips were not enough, and time points on a fixed grid added some 20,000
 points during the stops. The run now ends 16 us after the second
 restart instead of at 4.1 ms.
 
-With these the bench runs to its end at fast (0.0055 d0) and at the two
+With these the bench ran to its end at fast (0.0055 d0) and at the two
 crossings with the fast process (0.0134 and 0.0126 d0), in
 ``signoff sim corners/crossed.toml clock_loss`` of 2026-12-20 at 14:35
-UTC. At the two crossings with the slow process it still stops, 7.5 ns
-after the first strobe at 1.32 V and -20 C and in the first trip window
-with bcs passives. Other tolerances did not carry these runs through
-either (relative tolerance 1e-3 and 1e-4, truncation tolerance 3, largest
-steps of 100 to 500 ns), so these two cases stand open in the pending
-list.
+UTC, but at the two crossings with the slow process it still stopped,
+7.5 ns after the first strobe at 1.32 V and -20 C and in the first trip
+window with bcs passives. Other tolerances did not carry these runs
+through (relative tolerance 1e-3 and 1e-4, truncation tolerance 3,
+largest steps of 100 to 500 ns).
+
+Second cause: the operating point has the phases static with e1 low, so
+the guard's e1-low timer starts full and the guard trips at once; the
+first e1 edge then releases every line together (design note 27). With
+``.ic v(xcore.xdrv.ta)=0`` the run starts as if the clock had been
+running. The bench then reached its end at every corner of the sign-off
+run of 2026-12-20 started at 16:15 UTC (0.0049 d0 at fast) and at all
+four crossings of ``make corners`` started at 16:56 UTC (0.011 to 0.013
+d0, design note 46).
