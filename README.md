@@ -108,9 +108,9 @@ and 77 s for `signoff/ota_ctov.toml`, 148 core-minutes in all. The table
 below gives each bench's share against the budget of the plan, in the
 elapsed times that `make signoff` prints for each run, which run a little
 above the CPU time because eight runs shared the cores. The sign-off run
-of 16:15 UTC, while other simulations shared the machine, gave the same
-figures (but for `odac`, then at a looser tolerance, design note 47) in
-168 core-minutes, 100.5 of them in the loop runs.
+of 16:15 UTC gave the same figures (but for `odac`, then at a looser
+tolerance, design note 47) on the same decks in 168 core-minutes, 100.5 of
+them in the loop runs; the cause of that difference was not examined.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
