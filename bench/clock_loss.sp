@@ -62,24 +62,9 @@ rlatch latch_points 0 1k
 rtrip  trip_points  0 1k
 
 * ---------------------------------------------------------------- operating point
-* The CMFB gates, the held integrator plates and the difference plates of
-* the compensator see only capacitors in the safe state. 1 MH chokes tie
-* them to their settled levels at DC, so that the operating point
-* converges at every corner; over the run each carries a constant
-* current of picoamperes.
-lcm1  xcore.xctov.xota.cmfb  xcore.vcmfb_ref 1e6
-lcm2  xcore.xic.xota2.cmfb   xcore.vcmfb_ref 1e6
-lcm3  xcore.xic.xota3.cmfb   xcore.vcmfb_ref 1e6
-lf2p  xcore.xic.f2p          xcore.vcm       1e6
-lf2n  xcore.xic.f2n          xcore.vcm       1e6
-lkdp  xcore.xic.kdpl         xcore.vcm       1e6
-lkdn  xcore.xic.kdnl         xcore.vcm       1e6
-
-* The run starts as if the clock had been running, with the e1-low timer
-* of the guard empty, because a release of every line at the first edge
-* stopped runs on a Newton step to NaN (design note 27). Each restart
-* after a stop still releases the guard from its tripped state.
-.ic v(xcore.xdrv.ta)=0
+* Each restart after a clock stop still releases the guard from its
+* tripped state.
+.include core_safe_state.sp
 
 * ---------------------------------------------------------------- run
 .option method=gear reltol=2e-3

@@ -44,25 +44,7 @@ rsel0 sel0 selz 1k
 rsel1 sel1 selo 1k
 
 * ---------------------------------------------------------------- operating point
-* In the safe state the CMFB gates, the held integrator plates and the
-* difference plates of the compensator see only capacitors, so the
-* operating point rested on leakage and gmin and failed in some mismatch
-* runs. 1 MH chokes tie them to their settled levels at DC; over the run
-* each carries a constant current of picoamperes.
-lcm1  xcore.xctov.xota.cmfb  xcore.vcmfb_ref 1e6
-lcm2  xcore.xic.xota2.cmfb   xcore.vcmfb_ref 1e6
-lcm3  xcore.xic.xota3.cmfb   xcore.vcmfb_ref 1e6
-lf2p  xcore.xic.f2p          xcore.vcm       1e6
-lf2n  xcore.xic.f2n          xcore.vcm       1e6
-lkdp  xcore.xic.kdpl         xcore.vcm       1e6
-lkdn  xcore.xic.kdnl         xcore.vcm       1e6
-
-* The operating point has the phases static with e1 low, so the guard of
-* phase_drv would start tripped and release every line at once at the
-* first e1 edge, where runs stopped on a Newton step to NaN (design note
-* 27). The run starts as if the clock had been running, with the e1-low
-* timer empty.
-.ic v(xcore.xdrv.ta)=0
+.include core_safe_state.sp
 
 * ---------------------------------------------------------------- run
 * The differential output is some 30 mV on nodes near 0.35 V, so the

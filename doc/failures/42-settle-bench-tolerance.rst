@@ -20,9 +20,15 @@ all.
 Fix, in three parts, each found when the one before was not enough:
 
 - 1 MH chokes tie these nodes to their settled levels (vcmfb_ref and vcm)
-  at DC. Over the run each carries a constant current of picoamperes, so
-  the transient is unchanged. The bench then runs at a relative
-  tolerance of 1e-4.
+  at DC. The bench then runs at a relative tolerance of 1e-4. In the
+  longest bench that uses them, ``clock_loss`` at fast (4.05 ms), the
+  chokes carried at most 106 pA (the CMFB chokes 28 to 91 pA, those of
+  the compensator plates between -83 and +106 pA), with the two sides of
+  each differential pair within 4.5 pA of each other, in a
+  ``signoff sim`` of 2026-12-20 at 18:43 UTC on a copy of the bench that
+  also saved their currents. Against the tens of megaohms with which the
+  switched capacitors drive these nodes they are small, and the mass
+  excursion of that run equals the sign-off figure.
 - With the drawn amplifier the slow run stopped again 10 ns after the
   first phase edge. The operating point has e1 low, so the guard timer of
   phase_drv starts tripped and releases every line at once at the first
@@ -34,8 +40,9 @@ Fix, in three parts, each found when the one before was not enough:
 
 With all three the 40 slow mismatch runs finish and settle (worst
 2.9e-4 %), in ``signoff sim signoff/argkmod.toml ctov_settle --corner
-slow`` of 2026-12-20 at 16:08 UTC. The ``odac`` bench, which starts from
-the same safe state, takes the same three measures. To keep the CPU time
+slow`` of 2026-12-20 at 16:08 UTC. The ``odac`` and ``clock_loss``
+benches, which start from the same safe state, take the chokes and the
+empty timer from the same file, ``bench/core_safe_state.sp``. To keep the CPU time
 within the budget the figure is taken in the second sense phase instead
 of the third. In the run that first stopped, the second phase already
 settled to 6e-6 %, and its gain read 0.7 % above that of the third
