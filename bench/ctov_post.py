@@ -36,14 +36,12 @@ def figures(folder, vdd):
     step = sense_step(time, s1b, vdd)
     error = measure.settling_error_to_line_pct(time, vc, step, step + 1e-6, step + 1.1e-6, step + 1.55e-6)
     final = measure.sample(time, vc, [step + 1e-6])[0]
-    gain = final / (cmis * 1e-15)
-    if gain <= 0:
-        raise measure.MeasureError(f"the C-to-V output {final:.3g} V does not follow the mismatch")
+    gain = measure.working_ctov_gain(final / cmis, os.path.join(folder, "run.log"))
 
     return {
         "error_pct": error,
         "settled": int(error <= LIMIT_PCT),
-        "gain_mv_per_ff": gain * 1e-15 * 1e3,
+        "gain_mv_per_ff": gain * 1e3,
     }
 
 

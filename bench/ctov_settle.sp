@@ -52,6 +52,8 @@ rsel1 sel1 selo 1k
 * and 4 % in the gain; 1e-4 resolves both. The second sense phase starts
 * at 6.75 us and its fit ends at 8.3 us.
 .option method=gear reltol=1e-4
+.csparam vref_v = {vref}
+.csparam cf1_f  = {cf1}
 .tran 50n 8.45u
 .save v(xcore.cp) v(xcore.cn) v(ph9)
 .control
@@ -59,5 +61,8 @@ set num_threads=1
 run
 wrdata settle.dat v(xcore.cp) v(xcore.cn) v(ph9)
 echo "cmis_ff = 20"
+let cf1_pf = cf1_f*1e12
+echo "vref_v = $&vref_v"
+echo "cf1_pf = $&cf1_pf"
 .endc
 .end

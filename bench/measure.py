@@ -62,6 +62,24 @@ def read_figures(path, names):
     return figures
 
 
+# ---------------------------------------------------------------- C-to-V gain
+def working_ctov_gain(gain, log_path):
+    """A C-to-V gain in V/fF, checked against VREF/CF1 from the deck's log.
+
+    A working C-to-V gives VREF/CF1 less the common-mode fall of its
+    summing nodes, some 85% of it. A gain below half of VREF/CF1 means an
+    amplifier that does not work, and any settling or offset figure read
+    from it would say nothing."""
+    deck = read_figures(log_path, ["vref_v", "cf1_pf"])
+    if deck["vref_v"] <= 0 or deck["cf1_pf"] <= 0:
+        raise MeasureError(f"{log_path}: VREF and CF1 must be positive")
+    ideal = deck["vref_v"] / (deck["cf1_pf"] * 1e3)
+    if not gain >= ideal / 2:
+        raise MeasureError(f"C-to-V gain {gain * 1e3:.3g} mV/fF, below half of VREF/CF1 "
+                           f"({ideal * 1e3:.3g} mV/fF): the amplifier does not work")
+    return gain
+
+
 # ---------------------------------------------------------------- edges
 def rising_edges(time, signal, threshold):
     """Times at which signal crosses threshold upward, linearly interpolated."""

@@ -78,6 +78,8 @@ rpb5 spb5 selpb5 1k
 * at 1e-4 the fast one did (design note 47).
 .option method=gear reltol=3e-4
 .csparam cstep = {cstep}
+.csparam vref_v = {vref}
+.csparam cf1_f  = {cf1}
 .tran 50n 31u
 .save v(xcore.cp) v(xcore.cn) v(ph9)
 .control
@@ -93,6 +95,9 @@ wrdata odac_dmod.dat v(xcore.cp) v(xcore.cn) v(ph9)
 let cstep_ff = cstep*1e15
 echo "cstep_ff = $&cstep_ff"
 echo "code = 32"
+let cf1_pf = cf1_f*1e12
+echo "vref_v = $&vref_v"
+echo "cf1_pf = $&cf1_pf"
 
 * ngspice on this machine gives wall time for totalcputime and nothing for
 * totcputime, so the CPU time comes from ps

@@ -43,9 +43,7 @@ def figures(folder, vdd):
     (dmod,) = outputs(os.path.join(folder, "odac_dmod.dat"), vdd, [DMOD_CYCLE])
 
     # a mismatch at SENP raises the output, a positive code lowers it
-    gain = (stepped - zero) / step
-    if gain <= 0:
-        raise measure.MeasureError(f"the C-to-V output does not follow the mismatch step ({gain:.3g} V/fF)")
+    gain = measure.working_ctov_gain((stepped - zero) / step, os.path.join(folder, "run.log"))
     lsb_n = (zero - plus) / code / gain
     lsb_p = (minus - zero) / code / gain
     if lsb_n <= 0 or lsb_p <= 0:

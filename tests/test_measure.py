@@ -14,6 +14,8 @@ import ctov_post  # noqa: E402
 import measure  # noqa: E402
 
 VDD = 1.2
+# what the C-to-V decks echo: the mismatch, VREF and CF1
+DECK_LOG = "cmis_ff = 20\nvref_v = 1\ncf1_pf = 0.5\n"
 
 
 def square(time, edges_high, width):
@@ -208,7 +210,7 @@ class CtovPostTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, "settle.dat", 300e-9, 0.034, 1.75e-6)
             with open(os.path.join(folder, "run.log"), "w") as log:
-                log.write("cmis_ff = 20\n")
+                log.write(DECK_LOG)
             figures = ctov_post.figures(folder, VDD)
         self.assertGreater(figures["error_pct"], 0.1)
         self.assertEqual(figures["settled"], 0)
@@ -217,7 +219,7 @@ class CtovPostTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.write(folder, "settle.dat", 100e-9, 0.034, 1.75e-6)
             with open(os.path.join(folder, "run.log"), "w") as log:
-                log.write("cmis_ff = 20\n")
+                log.write(DECK_LOG)
             figures = ctov_post.figures(folder, VDD)
         # the tail from 1.1 us still holds e^-11 of the step, part of which
         # the fitted line takes up, so the figure reads up to a third low
@@ -229,9 +231,47 @@ class CtovPostTest(unittest.TestCase):
     def test_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "run.log"), "w") as log:
-                log.write("cmis_ff = 20\n")
+                log.write(DECK_LOG)
             with self.assertRaises(ctov_post.measure.MeasureError):
                 ctov_post.figures(folder, VDD)
+
+    def test_dead_amplifier_fails(self):
+        # 0.034 V for 20 fF is 1.7 mV/fF, 85% of VREF/CF1; a quarter of it
+        # settles just as well but comes from an amplifier that does not work
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "settle.dat", 100e-9, 0.034 / 4, 1.75e-6)
+            with open(os.path.join(folder, "run.log"), "w") as log:
+                log.write(DECK_LOG)
+            with self.assertRaises(ctov_post.measure.MeasureError):
+                ctov_post.figures(folder, VDD)
+
+
+class WorkingGainTest(unittest.TestCase):
+
+    def check(self, gain, log_text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.log")
+            with open(path, "w") as log:
+                log.write(log_text)
+            return measure.working_ctov_gain(gain, path)
+
+    def test_half_of_vref_over_cf1(self):
+        # VREF/CF1 is 2 mV/fF, so 1.1 passes and 0.9 fails; with CF1 doubled
+        # the ideal halves and 0.9 passes
+        self.assertEqual(self.check(1.1e-3, "vref_v = 1\ncf1_pf = 0.5\n"), 1.1e-3)
+        with self.assertRaises(measure.MeasureError):
+            self.check(0.9e-3, "vref_v = 1\ncf1_pf = 0.5\n")
+        self.assertEqual(self.check(0.9e-3, "vref_v = 1\ncf1_pf = 1\n"), 0.9e-3)
+
+    def test_negative_gain_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.check(-1.7e-3, "vref_v = 1\ncf1_pf = 0.5\n")
+
+    def test_missing_or_garbled_deck_values_fail(self):
+        for text in ["vref_v = 1\n", "cf1_pf = 0.5\n", "vref_v = x\ncf1_pf = 0.5\n",
+                     "vref_v = 1\ncf1_pf = 0\n"]:
+            with self.assertRaises(measure.MeasureError):
+                self.check(1.7e-3, text)
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ def write_case(folder, lsb_n=0.25, lsb_p=0.25, shift_af=10.0, step=STEP, log=Tru
     write_run(folder, "odac_dmod.dat", [9.0, zero + GAIN * shift_af * 1e-3])
     if log:
         with open(os.path.join(folder, "run.log"), "w") as handle:
-            handle.write(f"cstep_ff = {STEP}\ncode = {CODE}\n\n    TIME\n      42\n")
+            handle.write(f"cstep_ff = {STEP}\ncode = {CODE}\nvref_v = 1\ncf1_pf = 0.5\n\n    TIME\n      42\n")
 
 
 class OdacPostTest(unittest.TestCase):
@@ -69,10 +69,16 @@ class OdacPostTest(unittest.TestCase):
         self.assertAlmostEqual(self.figures(shift_af=-4.0)["dmod_shift_af"], -4.0, delta=1e-3)
 
     def test_gain_cancels(self):
-        # a mismatch step read as half of its size doubles every figure
-        figures = self.figures(step=STEP / 2)
-        self.assertAlmostEqual(figures["lsb_ff"], 0.5, delta=1e-6)
-        self.assertAlmostEqual(figures["offset_ff"], 2 * OFFSET, delta=1e-6)
+        # a mismatch step read as 3/4 of its size scales every figure by 4/3
+        figures = self.figures(step=STEP * 0.75)
+        self.assertAlmostEqual(figures["lsb_ff"], 0.25 / 0.75, delta=1e-6)
+        self.assertAlmostEqual(figures["offset_ff"], OFFSET / 0.75, delta=1e-6)
+
+    def test_dead_amplifier_fails(self):
+        # a step read as a quarter of its size is 0.43 mV/fF, below half of
+        # VREF/CF1, so no figure is taken from that run
+        with self.assertRaises(measure.MeasureError):
+            self.figures(step=STEP / 4)
 
     def test_reversed_array_fails(self):
         with self.assertRaises(measure.MeasureError):
