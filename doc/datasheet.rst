@@ -112,7 +112,7 @@ Clock-loss guard         safe state 3.4 to 6 us after the last e1 edge
 --------
 
 The C-to-V amplifier is drawn by ``layout/ota_ctov.py`` with the kit's
-PCells, 53.6 by 117.4 um. The input pair is a common-centroid array with
+PCells, 53.6 by 117.4 um as ``make gds`` prints it. The input pair is a common-centroid array with
 dummies in its own n-well on the tail, the sinks and current sources are
 interleaved rows with dummies, and the CMFB capacitors lie symmetrically
 about the axis of the pair with via stacks up to TopMetal1. Every bench
@@ -131,9 +131,10 @@ mass and SENP. The error model, the correlator and the flow of the logic
 follow in a later release. The other blocks are schematic netlists with
 junction areas and estimated wire loads.
 
-The C-to-V offset at code 0 is -0.08 fF with the drawn amplifier, well
-inside the 0.3 fF that the loop allows, but four slow mismatch samples
-spread it from -0.25 to +0.39 fF. The offset loop of the next release
+The C-to-V offset at code 0 is -0.08 fF at typical with the drawn
+amplifier, well inside the 0.3 fF that the loop allows, but four slow
+mismatch samples spread it from -0.24 to +0.39 fF (``odac`` bench, the
+sign-off runs that the README results name). The offset loop of the next release
 removes it together with the bondwire mismatch.
 
 Runs of the whole readout can stop in ngspice when a Newton step sends a
