@@ -17,8 +17,8 @@ plan RV7 to RV10. The table below lists every
 finding, its severity, the fix or the reason for none, and the test or run
 that covers it. A status of *pending* names the row of ``signoff/pending``
 that holds it open. Figures in the status column come from the sign-off
-runs of the CI run of 2026-12-20 started at 18:07 UTC (``.ci/run`` on a
-fresh clone of commit 65a0c72), whose results are also in the README,
+runs of the CI run of 2026-12-20 started at 19:07 UTC (``.ci/run`` on a
+fresh clone of commit 625c244), whose results are also in the README,
 except the ODAC LSB at slow and fast, which comes from the ``signoff sim``
 runs of 16:54 UTC the same day (design note 47).
 
@@ -208,7 +208,7 @@ runs of 16:54 UTC the same day (design note 47).
      - ``make signoff`` prints the CPU time of the whole run and the time
        of every simulation by bench (``flow/run_times.py``).
      - the CI log and the results table of the README
-     - done; 148 core-minutes in the CI run of 18:07 UTC
+     - done; 138 core-minutes in the CI run of 19:07 UTC
    * - RV7
      - The whole-readout runs with their breakpoints, the model, the
        ``odac`` bench and the drawn OTA would take the run to about 240
@@ -220,7 +220,7 @@ runs of 16:54 UTC the same day (design note 47).
        1 us, and ``clock_loss`` forces its time points only while the
        clock runs.
      - the CI log and the results table of the README
-     - open: the whole run fits 180 core-minutes (148), but the loop runs take 84.7 against 80 and the small benches 20.4 against 15; listed in ``signoff/pending``
+     - open: the whole run fits 180 core-minutes (138), but the small benches take 17.7 against 15, and the loop runs 78.8 against 80 in that run and 84.7 in the CI run of 18:07 UTC; listed in ``signoff/pending``
    * - RV8
      - No update gain of the offset loop met 32 dB as first planned.
      - high

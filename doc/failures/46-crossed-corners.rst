@@ -38,6 +38,7 @@ with the fast process, at 9.001 us (fast_hot_low) and 18.001 us
 (fast_passives_slow), each 1 ns after a phase edge, where the run of the
 typical corner stopped before its tolerance was tightened (design note
 47).
+
 The tries below were whole runs at both crossings on 2026-12-20. The
 first row is ``make corners`` of 16:56 UTC and the second
 ``signoff sim corners/crossed.toml odac`` of 17:29 UTC on a copy of the
@@ -74,7 +75,6 @@ with 100 pF, which are not a sign-off: 0.2274 fF and -0.082 fF at
 fast_hot_low, 0.2723 fF and -0.073 fF at fast_passives_slow, from
 ``signoff sim corners/crossed.toml odac`` started at 17:52 UTC on a copy
 of the bench with that capacitor.
-
 
 Results
 -------

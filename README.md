@@ -49,8 +49,8 @@ The pins of the readout are listed below.
 ## 3 Results
 
 The table below gives every row of the specification and the project's
-own rows, from the CI run of 2026-12-20 started at 18:07 UTC: `.ci/run`
-on a fresh clone of commit 65a0c72 with an empty HOME, which ran
+own rows, from the CI run of 2026-12-20 started at 19:07 UTC: `.ci/run`
+on a fresh clone of commit 625c244 with an empty HOME, which ran
 `make test` and so `signoff run` on `signoff/argkmod.toml` and
 `signoff/ota_ctov.toml` on the 8 cores of this machine. The C-to-V
 amplifier is the extracted layout in every bench, and the other blocks are
@@ -65,26 +65,26 @@ the elapsed time of the run with one run a core.
 
 | Row | Limit | Figure | Corner | Status | Bench | CPU a run |
 |---|---|---|---|---|---|---|
-| function_typical, bitstream mean error | at most 0.02 FS | 0 FS (input 0.25 FS, 7.5 fF mismatch, code +30) | typical | met | `loop_typical` | 1239 s |
-| bitstream_mean | at most 0.02 FS | 0 / 0 / 0 FS (input -0.1875 FS, codes +30 / -27 / +33) | typical / slow / fast | met | `loop` | 1244 to 1287 s |
+| function_typical, bitstream mean error | at most 0.02 FS | 0 FS (input 0.25 FS, 7.5 fF mismatch, code +30) | typical | met | `loop_typical` | 1151 s |
+| bitstream_mean | at most 0.02 FS | 0 / 0 / 0 FS (input -0.1875 FS, codes +30 / -27 / +33) | typical / slow / fast | met | `loop` | 1154 to 1231 s |
 | wrong_decisions (own) | 0 | 0 in every loop run | all | met | `loop`, `loop_typical` | |
 | ctov_settling | at most 0.1 % | 7.5e-6 / 6.1e-6 / 8.1e-5 % | typical / slow / fast | met | `ctov_settle` | 31 s on average |
 | ctov_settling_mismatch | at least 39 of 40 | 40 of 40, worst 2.9e-4 % | slow, 40 runs | met | `ctov_settle` | 31 s on average |
-| noise (estimate) | at most 4 aF/rtHz | 2.20 aF/rtHz | typical | met | `noise` | 28 s |
-| power, logic included | at most 0.6 mW | 0.268 mW (analog 0.258, logic 0.010) | typical | met | `power` | 821 s |
-| ctov_stability | at least 60 deg | 103.6 / 104.6 / 102.1 deg | typical / slow / fast | met | `stability` | 65 s on average |
+| noise (estimate) | at most 4 aF/rtHz | 2.20 aF/rtHz | typical | met | `noise` | 34 s |
+| power, logic included | at most 0.6 mW | 0.268 mW (analog 0.258, logic 0.010) | typical | met | `power` | 759 s |
+| ctov_stability | at least 60 deg | 103.6 / 104.6 / 102.1 deg | typical / slow / fast | met | `stability` | 66 s on average |
 | integrator_stability | at least 60 deg | 79.5 / 82.1 / 74.4 deg | typical / slow / fast | met | `stability` | |
 | compensator_stability | at least 60 deg | 103.6 / 104.6 / 102.8 deg | typical / slow / fast | met | `stability` | |
 | cmfb_stability | at least 45 deg | 71.0 / 72.3 / 69.0 deg | typical / slow / fast | met | `stability` | |
 | ctov_1a_stability (own) | at least 60 deg | 88.2 / 91.9 / 84.6 deg | typical / slow / fast | met | `stability` | |
 | integrator_1a_stability (own) | at least 60 deg | 88.3 / 93.0 / 85.1 deg | typical / slow / fast | met | `stability` | |
 | compensator_1a_stability (own) | at least 60 deg | 86.2 / 91.9 / 79.7 deg | typical / slow / fast | met | `stability` | |
-| startup | at most 40 us | 18.0 / 18.0 / 14.0 us | typical / slow / fast | met | `startup` | 41 s on average |
-| clock_loss (own) | at most 0.1 d0 | 0.0049 d0 | fast | met | `clock_loss` | 198 s |
-| odac_lsb (own) | 0.2375 to 0.2625 fF | 0.2510 fF (0.2742 at slow, 0.2269 at fast, from `signoff sim`) | typical | met | `odac` | 123 s |
+| startup | at most 40 us | 18.0 / 18.0 / 14.0 us | typical / slow / fast | met | `startup` | 36 s on average |
+| clock_loss (own) | at most 0.1 d0 | 0.0049 d0 | fast | met | `clock_loss` | 165 s |
+| odac_lsb (own) | 0.2375 to 0.2625 fF | 0.2510 fF (0.2742 at slow, 0.2269 at fast, from `signoff sim`) | typical | met | `odac` | 98 s |
 | comparator_offset (stretch) | sigma at most 10 mV | 1.73 mV | typical, 40 runs | met | `comparator` | 8 s on average |
-| odac_dmod_shift (stretch) | within +-20 aF | -0.025 to +0.200 aF | slow, 4 runs | met | `odac` | 123 to 128 s |
-| unity_settling (`ota_ctov`) | at most 0.1 % | 4.2e-9 / 3.7e-8 / 5.6e-9 % | typical / slow / fast | met | `ota_unity` | 12 s on average |
+| odac_dmod_shift (stretch) | within +-20 aF | -0.025 to +0.200 aF | slow, 4 runs | met | `odac` | 97 to 104 s |
+| unity_settling (`ota_ctov`) | at most 0.1 % | 4.2e-9 / 3.7e-8 / 5.6e-9 % | typical / slow / fast | met | `ota_unity` | 13 s on average |
 | DRC and LVS of `ota_ctov` | clean, match | 0 errors, 44 devices and 15 ports match | | met | `signoff/ota_ctov.toml` | |
 | offset_suppression | at least 32 dB | not built | | pending | model | |
 | model_agreement | at most 3 % | not built | | pending | model | |
@@ -103,30 +103,33 @@ With the offset DAC at code 0 and the mass centred, the C-to-V offset is
 `signoff sim` runs of 16:54 UTC), and four slow mismatch runs spread it
 from -0.24 to +0.39 fF.
 
-The run used 8787 s of CPU (user and system) for `signoff/argkmod.toml`
-and 77 s for `signoff/ota_ctov.toml`, 148 core-minutes in all. The table
+The run used 8212 s of CPU (user and system) for `signoff/argkmod.toml`
+and 78 s for `signoff/ota_ctov.toml`, 138 core-minutes in all. The table
 below gives each bench's share against the budget of the plan, in the
 elapsed times that `make signoff` prints for each run, which run a little
-above the CPU time because eight runs shared the cores. The sign-off run
-of 16:15 UTC gave the same figures (but for `odac`, then at a looser
-tolerance, design note 47) on the same decks in 168 core-minutes, 100.5 of
-them in the loop runs; the cause of that difference was not examined.
+above the CPU time because eight runs shared the cores. Earlier runs
+of the same circuits with the same simulator options gave the same figures in more time: the CI run of 18:07
+UTC on commit 65a0c72 took 148 core-minutes, 84.7 of them in the loop
+runs, and the sign-off run of 16:15 UTC 168 and 100.5 (with `odac` then
+at a looser tolerance, design note 47). The cause of that spread was not
+examined.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
-| `loop`, `loop_typical` | 4 | 84.7 | 80 |
-| `ctov_settle` | 43 | 22.5 | 25 |
-| `power` | 1 | 13.7 | 15 |
-| `comparator` | 40 | 5.4 | 8 |
+| `loop`, `loop_typical` | 4 | 78.8 | 80 |
+| `ctov_settle` | 43 | 22.1 | 25 |
+| `power` | 1 | 12.6 | 15 |
+| `comparator` | 40 | 5.3 | 8 |
 | planted faults | 3 | 1.2 | 15 |
-| `noise`, `stability`, `startup`, `clock_loss`, `odac`, `ota_unity` | 16 | 20.4 | 15 |
+| `noise`, `stability`, `startup`, `clock_loss`, `odac`, `ota_unity` | 16 | 17.7 | 15 |
 | model, flow | | not built | 20 |
 
-The loop runs take 84.7 core-minutes against their 80, and the small
-benches 20.4 against 15, half of it the five `odac` runs. Design notes 28
-and 45 give what was tried, and the item stands in `signoff/pending`. The
-shares of the model, the flow and the faults of the next release are
-still unspent; 32 core-minutes remain for them.
+The small benches take 17.7 core-minutes against their 15, half of it
+the five `odac` runs, and the loop runs, within their 80 in this run, took
+84.7 in the run before. Design notes 28 and 45 give what was tried, and the
+item stands in `signoff/pending`. The shares of the model, the flow and
+the faults of the next release are still unspent; 42 core-minutes remain
+for them.
 
 ## 4 Use
 
