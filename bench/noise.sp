@@ -26,7 +26,7 @@
 * sensor and offset DAC unit, for the charge of the floating summing net
 .param c0   = 1p
 .param cpad = {5p + 20f}
-.param cu   = {1.6*1.6*cap_carea + 4*1.6*40e-18}
+.param cu   = {odac_side*odac_side*cap_carea + 4*odac_side*40e-18}
 
 * ---------------------------------------------------------------- supplies
 vsup  vsup 0 {vdd}

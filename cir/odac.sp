@@ -5,18 +5,19 @@
 .subckt odac topp topn step selp0 selp1 selp2 selp3 selp4 selp5 selpb0 selpb1 selpb2 selpb3 selpb4 selpb5
 +            seln0 seln1 seln2 seln3 seln4 seln5 selnb0 selnb1 selnb2 selnb3 selnb4 selnb5 vss
 
-* Unit 1.45 um square (the MIM minimum width is 1.14 um), 3.39 fF with
-* its 40 aF/um edge. Its VREF/16 step against the VREF - 0.146 V step of
-* the sensor makes one unit 0.25 fF at the sensor. Each bit is one
-* instance with m copies, so a bit carries one mismatch draw.
+* Unit of odac_side = 1.45 um square, set in sc_values.sp (the MIM
+* minimum width is 1.14 um), 3.39 fF with its 40 aF/um edge. Its VREF/16
+* step against the VREF - 0.146 V step of the sensor makes one unit
+* 0.25 fF at the sensor. Each bit is one instance with m copies, so a bit
+* carries one mismatch draw.
 
 * ---------------------------------------------------------------- array on topp
-xcp0  topp bp0 cap_cmim w=1.45u l=1.45u m=1
-xcp1  topp bp1 cap_cmim w=1.45u l=1.45u m=2
-xcp2  topp bp2 cap_cmim w=1.45u l=1.45u m=4
-xcp3  topp bp3 cap_cmim w=1.45u l=1.45u m=8
-xcp4  topp bp4 cap_cmim w=1.45u l=1.45u m=16
-xcp5  topp bp5 cap_cmim w=1.45u l=1.45u m=32
+xcp0  topp bp0 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=1
+xcp1  topp bp1 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=2
+xcp2  topp bp2 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=4
+xcp3  topp bp3 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=8
+xcp4  topp bp4 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=16
+xcp5  topp bp5 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=32
 
 * bottom plates see at most 62.5 mV, so one NMOS to each side suffices
 xsp0  bp0 selp0  step vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -42,12 +43,12 @@ xwp5  bp5 vss cparasitic c=5f
 xwtp  topp vss cparasitic c=2f
 
 * ---------------------------------------------------------------- array on topn
-xcn0  topn bn0 cap_cmim w=1.45u l=1.45u m=1
-xcn1  topn bn1 cap_cmim w=1.45u l=1.45u m=2
-xcn2  topn bn2 cap_cmim w=1.45u l=1.45u m=4
-xcn3  topn bn3 cap_cmim w=1.45u l=1.45u m=8
-xcn4  topn bn4 cap_cmim w=1.45u l=1.45u m=16
-xcn5  topn bn5 cap_cmim w=1.45u l=1.45u m=32
+xcn0  topn bn0 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=1
+xcn1  topn bn1 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=2
+xcn2  topn bn2 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=4
+xcn3  topn bn3 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=8
+xcn4  topn bn4 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=16
+xcn5  topn bn5 cap_cmim w={odac_side*1e-6} l={odac_side*1e-6} m=32
 
 * bottom plates see at most 62.5 mV, so one NMOS to each side suffices
 xsn0  bn0 seln0  step vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

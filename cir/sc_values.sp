@@ -21,5 +21,8 @@
 .param cff21 = 0.8p
 .param cff22 = 0.1p
 
+* offset DAC unit, side of its square in um
+.param odac_side = 1.45
+
 * estimated wire load on each switched node
 .param cwire = 5f
