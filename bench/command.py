@@ -15,10 +15,12 @@ KIT_OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "l
 CORNER_LINE = re.compile(r"^\s*(\.lib\s|\.temp\s|\.param\s+(vdd|vref)\s*=|\.end\s*$)", re.IGNORECASE)
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, settings=()):
     """Start-up file of ngspice: one thread, the kit's models and the sensor."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
+        for line in settings:
+            handle.write(f"{line}\n")
         for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
             handle.write(f"osdi {os.path.join(KIT_OSDI, model)}\n")
         handle.write(f"osdi {os.path.join(ROOT, 'build', 'osdi', 'accel_sensor.osdi')}\n")
