@@ -173,12 +173,17 @@ def source_power(spectra, flicker):
 def joint_power(gate, plate, both, gain):
     """Density of gain*a + b from runs of a, b and a + b, source by source.
 
-    For one source, |g Ha + Hb|^2 = g^2 |Ha|^2 + |Hb|^2 + g (|Ha + Hb|^2 - |Ha|^2 - |Hb|^2)."""
+    For one source, |g Ha + Hb|^2 = g^2 |Ha|^2 + |Hb|^2 + g (|Ha + Hb|^2 - |Ha|^2 - |Hb|^2).
+    Rows are sources and columns frequencies. A negative density is judged
+    against the sum over every source at its frequency: a source whose
+    transfer to a differential probe cancels by symmetry (a bias device)
+    leaves densities near 1e-39 V^2/Hz that differ between the runs by tens
+    of percent."""
     gate, plate, both = (np.asarray(x, dtype=float) for x in (gate, plate, both))
     if not (gate.shape == plate.shape == both.shape):
         raise NoiseError("the three runs have different sources or frequencies")
     result = gain ** 2 * gate + plate + gain * (both - gate - plate)
-    scale = gain ** 2 * gate + plate + both
+    scale = np.atleast_2d(gain ** 2 * gate + plate + both).sum(axis=0)
     if np.any(result < -1e-6 * scale - 1e-40):
         raise NoiseError("the joint density is negative: the three runs do not belong together")
     return np.maximum(result, 0.0)

@@ -152,6 +152,23 @@ class JointTest(unittest.TestCase):
         with self.assertRaises(ne.NoiseError):
             ne.joint_power([1.0, 2.0], [1.0], [1.0], 2.0)
 
+    def test_residue_beside_a_large_source(self):
+        # a bias device near 1e-39 whose three runs disagree, as at the slow
+        # corner, beside a source with transfers 1 and 2
+        gate = np.array([[1e-18], [6.0155e-40]])
+        plate = np.array([[4e-18], [1.84705e-39]])
+        both = np.array([[9e-18], [1.55598e-40]])
+        result = ne.joint_power(gate, plate, both, 1.2912)
+        self.assertAlmostEqual(result[0, 0] / 1e-18, 3.2912 ** 2)
+        self.assertEqual(result[1, 0], 0.0)
+
+    def test_large_disagreement_beside_a_source_fails(self):
+        gate = np.array([[1e-18], [1e-18]])
+        plate = np.array([[4e-18], [1e-18]])
+        both = np.array([[9e-18], [10e-18]])
+        with self.assertRaises(ne.NoiseError):
+            ne.joint_power(gate, plate, both, -3.0)
+
 
 def solve_held(c_sum, c_fb, c_hold, c_gate, gate=0.0, summing=0.0, plate=0.0):
     """Output of an ideal C-to-V in the sense phase after errors held at the end
