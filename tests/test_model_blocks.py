@@ -12,10 +12,13 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
+import test_noise_estimate  # noqa: E402
+import test_odac_post  # noqa: E402
 
 CH1 = 8e-12
 CF1 = 0.5e-12
@@ -297,6 +300,33 @@ class ModelScriptTest(unittest.TestCase):
         finally:
             model.run = saved
         self.assertIn("all: Timestep too small", failures)
+
+
+class ModelNamesTest(unittest.TestCase):
+    """The offset DAC and noise figures under the names of the model."""
+
+    def test_odac_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            test_odac_post.write_case(folder, lsb_n=0.24, lsb_p=0.26)
+            figures = model.odac(folder, test_odac_post.VDD)
+        self.assertAlmostEqual(figures["lsb_n_ff"], 0.24, delta=1e-6)
+        self.assertAlmostEqual(figures["lsb_p_ff"], 0.26, delta=1e-6)
+        self.assertAlmostEqual(figures["ctov_gain_mv_per_ff"], test_odac_post.GAIN * 1e3, delta=1e-6)
+        self.assertAlmostEqual(figures["offset_ff"], test_odac_post.OFFSET, delta=1e-6)
+        self.assertAlmostEqual(figures["dmod_shift_af"], 10.0, delta=1e-3)
+
+    def test_noise_names(self):
+        case = test_noise_estimate.BenchTest("test_missing_run_fails")
+        case.setUp()
+        try:
+            case.fill(1.0, 0.0)
+            figures = model.noise(case.folder.name, 1.2)
+        finally:
+            case.tearDown()
+        for term in model.NOISE_TERMS:
+            self.assertIn(f"noise_{term}_arthz", figures)
+        self.assertAlmostEqual(figures["noise_cin_arthz"] / figures["noise_held_arthz"], 1.0, delta=0.01)
+        self.assertLess(figures["noise_sense_arthz"], 1e-6)
 
 
 @unittest.skipIf(shutil.which("ngspice") is None, "ngspice is not installed")
