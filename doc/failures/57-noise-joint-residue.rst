@@ -18,8 +18,8 @@ the floor.
 
 Fix: ``joint_power`` judges a negative entry against the sum of every
 source's density at the same frequency, with the same factor of 1e-6.
-The most negative entry then stands at 1.6e-24 of that sum at slow and
-2.7e-33 at typical. Where the old check passed the figures are
+The most negative entry then stands below 4e-24 of that sum at slow and
+2e-35 at typical. Where the old check passed the figures are
 unchanged, since negative entries were and are set to zero. A test with
 the slow corner's entry beside a real source passes, and two runs that
 disagree on a source of comparable size still fail.
