@@ -9,7 +9,9 @@ import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import blocks  # noqa: E402
+import corner  # noqa: E402
 import measure  # noqa: E402
 import noise_estimate as ne  # noqa: E402
 import noise_post  # noqa: E402
@@ -96,6 +98,13 @@ def main():
         json.dump(parameters, handle, indent=1)
     if failures:
         sys.exit("model: " + "; ".join(failures))
+
+    # the model with this corner's parameters
+    start = resource.getrusage(resource.RUSAGE_SELF)
+    figures = corner.figures(parameters, vdd, os.path.join(folder, "offset_loop.csv"))
+    end = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_model_s"] = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":
