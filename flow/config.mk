@@ -1,0 +1,47 @@
+# ======================================================================
+# config.mk  ORFS configuration of argkmod_digital
+# ======================================================================
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# ---------------------------------------------------------------- design
+export DESIGN_NAME        = argkmod_digital
+export DESIGN_NICKNAME    = argkmod
+export PLATFORM           = ihp-sg13g2
+export VERILOG_FILES      = $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# ---------------------------------------------------------------- corners
+export LIB_FILES      = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+export HOLD_SLACK_MARGIN  = 0.10
+export SETUP_SLACK_MARGIN = 0.10
+
+# ---------------------------------------------------------------- floorplan
+# The TopMetal power ring needs a core of 100 um or more with 20 um
+# around it. Today's logic fills a fifth of this core and the offset
+# loop brings it to about a half.
+export DIE_AREA      = 0 0 160 160
+export CORE_AREA     = 20 20 140 140
+export PLACE_DENSITY = 0.55
+
+# The platform's tracks miss the cell grid, which slows the router
+# threefold. These put them on the 0.48 um site and 0.42 um row pitch.
+export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# ---------------------------------------------------------------- clock tree
+# Liberty's fanout limit of 8 binds the tree as well
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# ---------------------------------------------------------------- route and fill
+# Decap cells break rule M1.b, so fill uses the filler cells only
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export OR_SEED    = 42
