@@ -15,6 +15,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
 # ---------------------------------------------------------------- corners
+# The kit has Liberty at 125 C and -40 C only, so the slow view at 1.08 V
+# and the fast view at 1.32 V stand for the -20 C and 85 C ends.
 export LIB_FILES      = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -25,14 +27,14 @@ export SETUP_SLACK_MARGIN = 0.10
 
 # ---------------------------------------------------------------- floorplan
 # The TopMetal power ring needs a core of 100 um or more with 20 um
-# around it. Today's logic fills a fifth of this core and the offset
-# loop brings it to about a half.
-export DIE_AREA      = 0 0 160 160
-export CORE_AREA     = 20 20 140 140
+# around it. The phase logic fills a fifth of this core, which leaves
+# room for the offset loop.
+export DIE_AREA      = 0 0 180 180
+export CORE_AREA     = 20 20 160 160
 export PLACE_DENSITY = 0.55
 
-# The platform's tracks miss the cell grid, which slows the router
-# threefold. These put them on the 0.48 um site and 0.42 um row pitch.
+# The platform's tracks miss the cell grid, so Metal1 to Metal5 get
+# tracks on the 0.48 um site and on the 0.42 um pitch of the rows.
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

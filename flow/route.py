@@ -240,6 +240,7 @@ check_antennas
 
 def time_corner(work, results, corner, libraries, kind):
     """Worst slack of one corner, alone in its own session."""
+    # The flow extracts one nominal RC set, so both corners read its SPEF
     unconstrained = work / f"unconstrained_{corner}.txt"
     liberty = "\n".join(f"read_liberty {library}" for library in libraries)
     text = openroad(work, f"timing_{corner}", TIMING.format(
@@ -260,7 +261,7 @@ def time_corner(work, results, corner, libraries, kind):
 
 def check_layout(work, results, logs):
     """Routing and DRC violations, and the cells of the netlist."""
-    cells = work / "cells.txt"
+    cells = work / "layout_cells.txt"
     drc = work / "final_drc.rpt"
     text = openroad(work, "layout", LAYOUT.format(odb=results / "6_final.odb", cells=cells, drc=drc))
 
