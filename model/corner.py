@@ -2,6 +2,7 @@
 # corner.py  model figures from the block parameters of one corner
 # ======================================================================
 
+import copy
 import math
 import os
 import re
@@ -16,7 +17,7 @@ from offset import OffsetLoop
 # ---------------------------------------------------------------- settings
 MISMATCH       = 7.5e-15   # bondwire mismatch at SENP that the offset loop removes
 WINDOW_LOG2    = 2         # the logic's default window of four periods
-CONVERGE       = 640       # periods from code 0 before the record is judged
+CONVERGE       = 512       # periods from code 0 before the record is judged
 MEASURED       = 64        # periods of the suppression record
 STEP_G         = 1.0       # input step after convergence
 STEP_WINDOWS   = 4         # windows after the step in which the code's move is read
@@ -108,16 +109,21 @@ def suppression(sensor, readout, offsets):
 
 
 def step_move(sensor, readout, offsets, converged):
-    """Largest move of the accumulator, in LSB, over the windows after a
-    STEP_G input step in the middle of the first of them."""
+    """Largest difference, in LSB, between the accumulator after a STEP_G
+    input step and without it, over STEP_WINDOWS windows from the same
+    state. The step falls in the middle of a half period with DMOD high,
+    where it weighs on one sign of the count alone."""
     offset_loop, state, code, cycle = converged
     window = phase_loop.PERIOD << WINDOW_LOG2
-    before = offset_loop.accumulator
-    record, _, _ = phase_loop.simulate(STEP_WINDOWS * window, sensor=sensor, readout=readout, offsets=offsets,
-                                       cmis=MISMATCH, code=code, offset_loop=offset_loop, state=state,
-                                       start_cycle=cycle, accel_step=(cycle + window // 2, STEP_G),
-                                       seed=SEED + 1)
-    return float(np.max(np.abs(record.accumulator - before))) / 256
+    step_at = cycle + phase_loop.HALF_PERIOD // 2
+    accumulators = []
+    for step in (None, (step_at, STEP_G)):
+        record, _, _ = phase_loop.simulate(STEP_WINDOWS * window, sensor=sensor, readout=readout,
+                                           offsets=offsets, cmis=MISMATCH, code=code,
+                                           offset_loop=copy.deepcopy(offset_loop), state=copy.deepcopy(state),
+                                           start_cycle=cycle, accel_step=step, seed=SEED + 1)
+        accumulators.append(record.accumulator)
+    return float(np.max(np.abs(accumulators[1] - accumulators[0]))) / 256
 
 
 def loop_case(sensor, readout, offsets, accel_fs, cmis):

@@ -7,6 +7,7 @@ position at the start of the phase, so that the hundreds of modulation
 periods of the offset loop take seconds."""
 
 import cmath
+import functools
 import math
 from dataclasses import dataclass
 
@@ -49,30 +50,41 @@ def phase_plan(bs, dmod):
     return ((0, 8), (8, 7), (15, 1), (16, 8), (24, 8))
 
 
+@functools.lru_cache(maxsize=None)
+def lag_terms(tau, duration):
+    decay = math.exp(-duration / tau)
+    return decay, tau / duration * (1 - decay), tau / (2 * duration) * (1 - decay * decay)
+
+
 def mean_square(old, new, tau, duration):
     """Mean of v^2 over a stretch where v settles from old to new with tau,
     and the value of v at its end."""
     if tau <= 0:
         return new * new, new
     step = old - new
-    decay = math.exp(-duration / tau)
-    mean = (new * new + 2 * new * step * tau / duration * (1 - decay)
-            + step * step * tau / (2 * duration) * (1 - decay * decay))
-    return mean, new + step * decay
+    decay, linear, square = lag_terms(tau, duration)
+    return new * new + 2 * new * step * linear + step * step * square, new + step * decay
 
 
-def advance(sensor, x, v, accel, square_p, square_n, duration):
+def damping(sensor, duration):
+    """Decay rate of the free mass and its decay over duration."""
+    alpha = math.sqrt(sensor.k * sensor.m) / sensor.q / (2 * sensor.m)
+    return alpha, math.exp(-alpha * duration)
+
+
+def advance(sensor, x, v, accel, square_p, square_n, duration, decay=None):
     """Position and velocity after duration, for element voltages whose
     squares are square_p and square_n.
 
     The electrostatic force is F0 + F1 (x - x0) about the start x0, so the
-    mass obeys x'' + 2 a x' + w2 x = b, whose solution is exact."""
+    mass obeys x'' + 2 a x' + w2 x = b, whose solution is exact. decay
+    is damping(sensor, duration), given by a caller that repeats it."""
     area = sensor.c0 * sensor.d0
     gap_p, gap_n = sensor.d0 - x, sensor.d0 + x
     force = 0.5 * area * (square_p / gap_p ** 2 - square_n / gap_n ** 2)
     stiffness = area * (square_p / gap_p ** 3 + square_n / gap_n ** 3)
 
-    alpha = math.sqrt(sensor.k * sensor.m) / sensor.q / (2 * sensor.m)
+    alpha, envelope = decay or damping(sensor, duration)
     w2 = (sensor.k - stiffness) / sensor.m
     rest = (accel + (force - stiffness * x) / sensor.m) / w2
     y = x - rest
@@ -84,7 +96,6 @@ def advance(sensor, x, v, accel, square_p, square_n, duration):
     else:
         wd = cmath.sqrt(w2 - alpha * alpha)
         cos, sin_wd = cmath.cos(wd * duration).real, (cmath.sin(wd * duration) / wd).real
-    envelope = math.exp(-alpha * duration)
     y_end = envelope * (y * cos + (v + alpha * y) * sin_wd)
     v_end = envelope * (v * cos - (w2 * y + alpha * v) * sin_wd)
     return rest + y_end, v_end
@@ -127,6 +138,7 @@ def simulate(cycles, accel_g=0.0, sensor=loop.Sensor(), readout=loop.Readout(), 
     }
     record = Record(*(np.zeros(cycles, dtype=int) for _ in range(6)), *(np.zeros(cycles) for _ in range(3)))
     last_p, last_n = getattr(state, "last", (0.0, 0.0))
+    decays = {ticks: damping(sensor, ticks * loop.TICK) for ticks in (1, 2, 5, 7, 8)}
     x, v = state.x, state.v
 
     for n in range(cycles):
@@ -158,7 +170,7 @@ def simulate(cycles, accel_g=0.0, sensor=loop.Sensor(), readout=loop.Readout(), 
             duration = ticks * loop.TICK
             square_p, last_p = mean_square(last_p, target[0], tau, duration)
             square_n, last_n = mean_square(last_n, target[1], tau, duration)
-            x, v = advance(sensor, x, v, accel * loop.G0, square_p, square_n, duration)
+            x, v = advance(sensor, x, v, accel * loop.G0, square_p, square_n, duration, decays[ticks])
             peak = max(peak, abs(x))
 
         record.bits[n], record.dmod[n], record.codes[n] = state.bs, dmod, code
