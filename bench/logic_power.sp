@@ -18,7 +18,7 @@
 * Supplies
 * ----------------------------------------------------------------------
 * vdd feeds the logic alone, the pins are driven from vpin. The synthesised
-* netlist has no clock tree yet, so the power that vclk puts into the 43
+* netlist has no clock tree yet, so the power that vclk puts into the 87
 * clock pins is printed beside logic_uw (clock_pin_uw).
 vdd  vdd 0 {vdd}
 vpin pin 0 {vdd}

@@ -21,9 +21,9 @@ Bondwire mismatch between the mass and one electrode shifts the output.
 It is removed by spring-constant modulation: when DMOD is high, the
 spring-constant phase 3K drives both electrodes to VDD, which softens the
 mass by an amount that depends on the mismatch alone. A correlator of BS
-with DMOD, which comes in a later release, steps the offset capacitor DAC
-(ODAC) until the component at 244 Hz vanishes. In this release the ODAC
-code is preset from pins.
+with DMOD in the logic steps the offset capacitor DAC (ODAC) until the
+component at 244 Hz vanishes. In preset mode the ODAC code is taken from
+pins instead.
 
 2 Operation
 -----------
@@ -85,7 +85,8 @@ phase_drv      eleven line drivers and the clock-loss guard
 
 The logic (``rtl/``) holds the tick counter, the phase decode, the bit
 strobe, the DMOD divider (high for the first 512 cycles after reset) and
-the ODAC selects.
+the offset loop, which drives the ODAC selects. The offset loop logic
+description gives its rules, registers and logic bench.
 
 4 Characteristics
 -----------------
@@ -125,11 +126,11 @@ The layout is shown below.
 6 Limitations of this release
 -----------------------------
 
-The offset loop is open: the ODAC code comes from ODAC_PRESET and
-ODAC_CODE, and a positive code cancels a positive mismatch between the
-mass and SENP. The error model, the correlator and the flow of the logic
-follow in a later release. The other blocks are schematic netlists with
-junction areas and estimated wire loads.
+Every transistor bench runs with the ODAC code preset from ODAC_PRESET
+and ODAC_CODE, and a positive code cancels a positive mismatch between
+the mass and SENP. The offset loop logic is run in Icarus against its
+bit-exact model, and never with the transistor circuit. The other blocks
+are schematic netlists with junction areas and estimated wire loads.
 
 The C-to-V offset at code 0 is -0.08 fF at typical with the drawn
 amplifier, well inside the 0.3 fF that the loop allows, but four slow

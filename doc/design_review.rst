@@ -71,7 +71,9 @@ runs of 16:54 UTC the same day (design note 47).
      - The loop updates only with MOD_EN high and preset off, a change of
        either restarts the window, and windows outside 5 to 95% ones are
        discarded.
-     - logic bench cases for overload, MOD_EN low and preset
+     - logic bench cases ``dr4_overload_ones``, ``dr4_overload_zeros``,
+       ``dr4_mod_en_low``, ``dr4_preset``, ``dr4_restart_mod_en`` and
+       ``dr4_restart_preset``
      - pending: the offset logic is not built yet
    * - DR5
      - An analog 8 MHz clock and a transistor-level logic run make the two
@@ -241,5 +243,5 @@ runs of 16:54 UTC the same day (design note 47).
      - medium
      - Belongs to the offset loop of the next release: each window's
        excess is clamped to +-4 counts.
-     - model case with a 1 g step, logic bench case
+     - model case with a 1 g step, logic bench case ``rv10_step``
      - pending: the offset loop and its model are not built yet

@@ -11,7 +11,7 @@ set out build/logic
 
 file mkdir $out
 
-yosys read_slang rtl/argkmod_phases.sv rtl/argkmod_digital.sv --top $top
+yosys read_slang rtl/argkmod_phases.sv rtl/argkmod_offset.sv rtl/argkmod_digital.sv --top $top
 yosys hierarchy -check -top $top
 yosys synth -top $top -flatten
 yosys dfflegalize -cell {$_DFF_P_} 01 -cell {$_DFF_PN0_} 01 -cell {$_DFF_PN1_} 01

@@ -15,7 +15,7 @@ file mkdir $out
 # Read and synthesise
 # ----------------------------------------------------------------------
 yosys read_liberty -lib $liberty
-yosys read_slang rtl/argkmod_phases.sv rtl/argkmod_digital.sv --top $top
+yosys read_slang rtl/argkmod_phases.sv rtl/argkmod_offset.sv rtl/argkmod_digital.sv --top $top
 yosys hierarchy -check -top $top
 yosys synth -top $top -flatten
 

@@ -1,5 +1,5 @@
 // ======================================================================
-// argkmod_digital.sv  logic top, phases and offset DAC selects
+// argkmod_digital.sv  logic top, phases and offset loop
 // ======================================================================
 
 module argkmod_digital (
@@ -45,40 +45,58 @@ module argkmod_digital (
 
     logic [4:0]  tick;
     logic [10:0] ph;
+    logic        period_start;
+    logic        period_end;
 
     assign phase = ph ^ SAFE_HIGH;
 
     argkmod_phases phases (
-        .CLK    (CLK),
-        .RST_N  (rst_n),
-        .COMP   (COMP),
-        .MOD_EN (MOD_EN),
-        .ph     (ph),
-        .tick   (tick),
-        .BS     (BS),
-        .BS_STB (BS_STB),
-        .DMOD   (DMOD)
+        .CLK          (CLK),
+        .RST_N        (rst_n),
+        .COMP         (COMP),
+        .MOD_EN       (MOD_EN),
+        .ph           (ph),
+        .tick         (tick),
+        .BS           (BS),
+        .BS_STB       (BS_STB),
+        .DMOD         (DMOD),
+        .period_start (period_start),
+        .period_end   (period_end)
     );
 
     // ------------------------------------------------------------------
-    // Offset DAC code, sign and magnitude
+    // Offset loop and DAC code
     // ------------------------------------------------------------------
-    logic [6:0] code;
-
-    assign code = ODAC_PRESET ? ODAC_CODE : 7'd0;
-
-    // Select lines change only at the edge that starts tick 0, where the
+    // The loop counts the bit of a cycle at the edge after the strobe and
+    // updates its code at the edge that ends the cycle. The select lines
+    // change only at that edge, the one that starts tick 0, where the
     // summing nodes are being reset and absorb the bottom-plate charge.
-    // A positive code cancels a positive mismatch at SENP through topn.
+    // The enable of a cycle is taken at the edge that starts it, as DMOD is.
+    logic cycle_end;
+    logic enable;
+
+    assign cycle_end = (tick == 5'd31);
+
     always_ff @(posedge CLK or negedge rst_n) begin
-        if (!rst_n) begin
-            selp <= 6'd0;
-            seln <= 6'd0;
-        end else if (tick == 5'd31) begin
-            selp <= code[6] ? code[5:0] : 6'd0;
-            seln <= code[6] ? 6'd0 : code[5:0];
-        end
+        if (!rst_n)         enable <= 1'b0;
+        else if (cycle_end) enable <= MOD_EN && !ODAC_PRESET;
     end
+
+    argkmod_offset offset (
+        .CLK          (CLK),
+        .RST_N        (rst_n),
+        .sample       (BS_STB),
+        .cycle_end    (cycle_end),
+        .bs           (BS),
+        .dmod         (DMOD),
+        .period_start (period_start),
+        .period_end   (period_end),
+        .enable       (enable),
+        .preset       (ODAC_PRESET),
+        .preset_code  (ODAC_CODE),
+        .selp         (selp),
+        .seln         (seln)
+    );
 
     assign selpb = ~selp;
     assign selnb = ~seln;

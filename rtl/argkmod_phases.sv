@@ -11,7 +11,9 @@ module argkmod_phases (
     output logic [4:0]  tick,
     output logic        BS,
     output logic        BS_STB,
-    output logic        DMOD
+    output logic        DMOD,
+    output logic        period_start,
+    output logic        period_end
 );
 
     // ------------------------------------------------------------------
@@ -78,6 +80,10 @@ module argkmod_phases (
     // MOD_EN is taken once a cycle, so a late or metastable sample has
     // settled long before ticks 26 to 30 decode it
     assign modulate_next = cycle_start ? (MOD_EN && !cycle_next[9]) : DMOD;
+
+    // first and last cycle of a modulation period
+    assign period_start = (cycle == 10'd0);
+    assign period_end   = (cycle == 10'h3ff);
 
     // ------------------------------------------------------------------
     // Registers

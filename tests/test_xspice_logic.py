@@ -19,7 +19,7 @@ import xspice  # noqa: E402
 
 NETLIST = os.path.join(ROOT, "build", "logic", "argkmod_digital_xspice.sp")
 GENERIC = os.path.join(ROOT, "build", "logic", "argkmod_digital_generic.json")
-RTL = [os.path.join(ROOT, "rtl", name) for name in ("argkmod_phases.sv", "argkmod_digital.sv")]
+RTL = [os.path.join(ROOT, "rtl", name) for name in ("argkmod_phases.sv", "argkmod_offset.sv", "argkmod_digital.sv")]
 
 VDD = 1.2
 PERIOD = 125.0                      # ns
