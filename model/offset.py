@@ -5,9 +5,18 @@
 import numbers
 
 PERIOD = 1024                # cycles of one modulation period
-CLAMP = 4                    # largest excess a window may apply
+HALF = PERIOD // 2
+RAMP = 32                    # cycles over which a count's weight rises and falls
+CLAMP = 4                    # largest excess a window may apply, in counts
 STEP = 32                    # accumulator step per count, 1/8 LSB
 LIMIT = 63 * 256             # accumulator rails, +-63 LSB
+
+
+def weight(position):
+    """Weight, in 1/RAMP of a count, of the cycle at position 0 to 511 of
+    its half period: it rises over the first RAMP cycles and falls over
+    the last RAMP, so that the loop state at a DMOD edge hardly counts."""
+    return min(RAMP, position + 1, HALF - position)
 
 
 def _bit(name, value):
@@ -34,7 +43,7 @@ class OffsetLoop:
         self.enable_last = 0
         self.counting = False
         self.cycles = 0
-        self.xor_count = 0
+        self.weighted = 0
         self.ones = 0
 
     def step(self, bs, dmod, period_start, enable, preset=None):
@@ -58,12 +67,13 @@ class OffsetLoop:
         if enable and period_start and not self.counting:
             self.counting = True
             self.cycles = 0
-            self.xor_count = 0
+            self.weighted = 0
             self.ones = 0
 
-        # counts, then the window update after its last bit
+        # weighted counts, then the window update after its last bit
         if self.counting:
-            self.xor_count += bs ^ dmod
+            share = weight(self.cycles % HALF)
+            self.weighted += share if bs ^ dmod else -share
             self.ones += bs
             self.cycles += 1
             if self.cycles == self.window:
@@ -82,5 +92,7 @@ class OffsetLoop:
     def _update(self):
         if 20 * self.ones < self.window or 20 * self.ones > 19 * self.window:
             return
-        excess = max(-CLAMP, min(CLAMP, self.xor_count - self.window // 2))
-        self.accumulator = max(-LIMIT, min(LIMIT, self.accumulator + STEP * excess))
+        # weighted is twice the excess of the count in 1/RAMP counts
+        bound = 2 * CLAMP * RAMP
+        change = max(-bound, min(bound, self.weighted)) * STEP // (2 * RAMP)
+        self.accumulator = max(-LIMIT, min(LIMIT, self.accumulator + change))

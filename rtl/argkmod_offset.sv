@@ -28,8 +28,7 @@ module argkmod_offset #(
     // Window constants
     // ------------------------------------------------------------------
     localparam int WINDOW      = 1 << (WINDOW_LOG2 + 10);
-    localparam int HALF        = WINDOW / 2;
-    localparam int XOR_WIDTH   = WINDOW_LOG2 + 11;
+    localparam int SUM_WIDTH   = WINDOW_LOG2 + 16;
     localparam int ONES_WIDTH  = WINDOW_LOG2 + 10;
     localparam int PERIOD_BITS = (WINDOW_LOG2 > 0) ? WINDOW_LOG2 : 1;
     localparam int LAST_PERIOD = (1 << WINDOW_LOG2) - 1;
@@ -40,24 +39,25 @@ module argkmod_offset #(
     localparam int ONES_LOW  = (WINDOW - 1) / 20;
     localparam int ONES_HIGH = (19 * WINDOW) / 20 + 1;
 
-    // Accumulator rails, +-63 LSB in steps of 1/8 LSB
-    localparam int LIMIT = 63 * 8;
+    // Accumulator rails, +-63 LSB with 8 fraction bits; a window moves it
+    // by at most 4 counts of 1/8 LSB
+    localparam int LIMIT = 63 * 256;
+    localparam int BOUND = 256;
 
     // ------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------
-    // The accumulator has 8 fraction bits but only moves in steps of 32,
-    // from 0 and between rails at multiples of 32, so its five lowest bits
-    // and those of the dither error are always zero and are not stored.
-    // accumulator holds A / 32 and dither holds err / 32.
+    // weighted holds twice the window's excess in 1/32 of a count, and the
+    // accumulator the offset in 1/256 LSB
     logic                        enable_last;
     logic                        counting;
     logic                        window_done;
     logic [PERIOD_BITS-1:0]      periods;
-    logic [XOR_WIDTH-1:0]        xor_count;
+    logic [8:0]                  position;
+    logic signed [SUM_WIDTH-1:0] weighted;
     logic [ONES_WIDTH-1:0]       ones_count;
-    logic signed [9:0]           accumulator;
-    logic [2:0]                  dither;
+    logic signed [14:0]          accumulator;
+    logic [7:0]                  dither;
 
     // ------------------------------------------------------------------
     // Window control, at the sample strobe
@@ -65,7 +65,7 @@ module argkmod_offset #(
     // A change of enable abandons the window, and a new one opens at a
     // period start with enable high.
     logic keep, open, active, last, clear;
-    logic take_xor, take_one, take_period;
+    logic take_bit, take_one, take_period;
 
     assign keep   = counting && (enable == enable_last);
     assign open   = enable && period_start && !keep;
@@ -75,9 +75,33 @@ module argkmod_offset #(
     // The strobe is folded into the increments, which keeps the counters
     // free of hold multiplexers.
     assign clear       = sample && open;
-    assign take_xor    = sample && active && (bs ^ dmod);
+    assign take_bit    = sample && active;
     assign take_one    = sample && active && bs;
     assign take_period = sample && active && period_end;
+
+    // Each bit weighs 1/32 to 32/32 of a count by its place in the half
+    // period, rising over the first 32 cycles and falling over the last
+    // 32, so that the loop state at a DMOD edge hardly reaches the count.
+    logic [8:0]                  place;
+    logic [5:0]                  share;
+    logic signed [SUM_WIDTH-1:0] term;
+
+    assign place = clear ? 9'd0 : position;
+
+    always_comb begin
+        if (place[8:5] == 4'd0)
+            share = {1'b0, place[4:0]} + 6'd1;
+        else if (place[8:5] == 4'hf)
+            share = {1'b0, ~place[4:0]} + 6'd1;
+        else
+            share = 6'd32;
+        if (!take_bit)
+            term = '0;
+        else if (bs ^ dmod)
+            term = SUM_WIDTH'(share);
+        else
+            term = -SUM_WIDTH'(share);
+    end
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -85,7 +109,8 @@ module argkmod_offset #(
             counting    <= 1'b0;
             window_done <= 1'b0;
             periods     <= '0;
-            xor_count   <= '0;
+            position    <= '0;
+            weighted    <= '0;
             ones_count  <= '0;
         end else begin
             if (sample) begin
@@ -93,7 +118,8 @@ module argkmod_offset #(
                 counting    <= active && !last;
                 window_done <= last;
             end
-            xor_count  <= (clear ? '0 : xor_count) + XOR_WIDTH'(take_xor);
+            weighted   <= (clear ? '0 : weighted) + term;
+            position   <= place + 9'(take_bit);
             ones_count <= (clear ? '0 : ones_count) + ONES_WIDTH'(take_one);
             periods    <= (clear ? '0 : periods) + PERIOD_BITS'(take_period);
         end
@@ -103,29 +129,30 @@ module argkmod_offset #(
     // Window update, at the end of the window's last cycle
     // ------------------------------------------------------------------
     logic               overload;
-    logic signed [3:0]  excess;
-    logic signed [10:0] sum;
-    logic signed [9:0]  level;
+    logic signed [8:0]  change;
+    logic signed [15:0] sum;
+    logic signed [14:0] level;
 
     assign overload = (ones_count <= ONES_WIDTH'(ONES_LOW)) || (ones_count >= ONES_WIDTH'(ONES_HIGH));
 
     always_comb begin
-        if (xor_count < XOR_WIDTH'(HALF - 4))
-            excess = -4'sd4;
-        else if (xor_count > XOR_WIDTH'(HALF + 4))
-            excess = 4'sd4;
+        // the weighted sum is even, so halving it is exact
+        if (weighted < -SUM_WIDTH'(BOUND))
+            change = -9'sd128;
+        else if (weighted > SUM_WIDTH'(BOUND))
+            change = 9'sd128;
         else
-            excess = 4'(xor_count - XOR_WIDTH'(HALF));
+            change = 9'(weighted >>> 1);
 
-        sum = 11'(accumulator) + 11'(excess);
+        sum = 16'(accumulator) + 16'(change);
         if (!window_done || overload)
             level = accumulator;
-        else if (sum > 11'(LIMIT))
-            level = 10'(LIMIT);
-        else if (sum < -11'(LIMIT))
-            level = -10'(LIMIT);
+        else if (sum > 16'(LIMIT))
+            level = 15'(LIMIT);
+        else if (sum < -16'(LIMIT))
+            level = -15'(LIMIT);
         else
-            level = 10'(sum);
+            level = 15'(sum);
     end
 
     // ------------------------------------------------------------------
@@ -133,13 +160,13 @@ module argkmod_offset #(
     // ------------------------------------------------------------------
     // For a negative code the magnitude is ~integer + 1 - carry, so one
     // incrementer serves both signs.
-    logic [3:0] dither_sum;
+    logic [8:0] dither_sum;
     logic       negative;
     logic [5:0] magnitude;
 
-    assign dither_sum = {1'b0, dither} + {1'b0, level[2:0]};
-    assign negative   = level[9];
-    assign magnitude  = (level[8:3] ^ {6{negative}}) + 6'(dither_sum[3] ^ negative);
+    assign dither_sum = {1'b0, dither} + {1'b0, level[7:0]};
+    assign negative   = level[14];
+    assign magnitude  = (level[13:8] ^ {6{negative}}) + 6'(dither_sum[8] ^ negative);
 
     // A positive code cancels a positive mismatch at SENP through seln.
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -154,7 +181,7 @@ module argkmod_offset #(
                 selp <= preset_code[6] ? preset_code[5:0] : 6'd0;
                 seln <= preset_code[6] ? 6'd0 : preset_code[5:0];
             end else begin
-                dither <= dither_sum[2:0];
+                dither <= dither_sum[7:0];
                 selp   <= negative ? magnitude : 6'd0;
                 seln   <= negative ? 6'd0 : magnitude;
             end

@@ -60,7 +60,7 @@ module argkmod_offset_tb;
 
     // accumulator in 1/256 LSB
     function automatic int rtl_accumulator();
-        return 32 * int'(dut.accumulator);
+        return int'(dut.accumulator);
     endfunction
 
     // ------------------------------------------------------------------
@@ -154,9 +154,9 @@ module argkmod_offset_tb;
         // A case may start from an accumulator other than 0, so that the
         // rails are reached in a few windows. The value is forced for one
         // clock without strobes, and the register keeps it.
-        if (start_value % 32 != 0 || start_value < -63 * 256 || start_value > 63 * 256)
-            $fatal(1, "accumulator_start %0d is not a multiple of 32 within the rails", start_value);
-        force dut.accumulator = 10'(start_value / 32);
+        if (start_value < -63 * 256 || start_value > 63 * 256)
+            $fatal(1, "accumulator_start %0d is not within the rails", start_value);
+        force dut.accumulator = 15'(start_value);
         @(negedge CLK) release dut.accumulator;
         if (rtl_accumulator() != start_value) $fatal(1, "accumulator_start did not hold");
 

@@ -290,6 +290,40 @@ def read_stimulus(path):
     return case
 
 
+def read_bitstream(path):
+    """A case from a model bitstream (tb/model_bitstreams.py): the bits of
+    the closed loop with MOD_EN high from reset, and its target code."""
+    header, words = {}, []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("#"):
+                continue
+            parts = line.split()
+            if len(parts) == 1 and "cycles" in header:
+                words.append(parts[0])
+            elif parts:
+                header[parts[0]] = parts[1:]
+            else:
+                raise ValueError(f"{path}: empty line")
+    for key, count in (("case", 1), ("window_log2", 1), ("target", 2), ("cycles", 1)):
+        if len(header.get(key, [])) != count:
+            raise ValueError(f"{path}: header has no {key}")
+    cycles = int(header["cycles"][0])
+    if len(words) != (cycles + 255) // 256:
+        raise ValueError(f"{path}: {len(words)} lines of bits for {cycles} cycles")
+    bits = []
+    for index, word in enumerate(words):
+        length = min(256, cycles - 256 * index)
+        value = int(word, 16)
+        if value >> length:
+            raise ValueError(f"{path}: line {index} of bits is longer than {length} bits")
+        bits.extend((value >> place) & 1 for place in range(length))
+    target = tuple(int(value) for value in header["target"])
+    if target[1] <= 0:
+        raise ValueError(f"{path}: target denominator {target[1]}")
+    return offset_case(header["case"][0], pins_of(bits), int(header["window_log2"][0]), target=target)
+
+
 def check_codes(case):
     loop = offset.OffsetLoop(case.window_log2)
     loop.accumulator = case.properties.get("accumulator_start", 0)
@@ -339,6 +373,8 @@ def main():
     all_cases = cases()
     for path in sorted(glob.glob(os.path.join(ROOT, STORED, "*.stim"))):
         all_cases.append(read_stimulus(path))
+    for path in sorted(glob.glob(os.path.join(ROOT, STORED, "*.bits"))):
+        all_cases.append(read_bitstream(path))
     names = [case.name for case in all_cases]
     if len(set(names)) != len(names):
         sys.exit("logic.py: two cases share a name")

@@ -6,9 +6,11 @@ import os
 import sys
 import tempfile
 import unittest
+from fractions import Fraction
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
 import logic  # noqa: E402
+import model_bitstreams  # noqa: E402
 
 REPORT = "case dr4_preset\ncycles 21504\nfailures 3\nunknown_outputs 2\nend\n"
 
@@ -101,6 +103,40 @@ class StimulusTest(unittest.TestCase):
                 handle.write(garbled)
             with self.assertRaises(ValueError):
                 logic.read_stimulus(self.path)
+
+
+class BitstreamTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "case.bits")
+        # 600 bits: ones at cycles 0, 3 and 257, the rest zeros
+        self.bits = [0] * 600
+        for cycle in (0, 3, 257):
+            self.bits[cycle] = 1
+        model_bitstreams.write(self.path, "known", 0, Fraction(-3, 8), self.bits)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_known_bits(self):
+        case = logic.read_bitstream(self.path)
+        self.assertEqual((case.name, case.window_log2, case.properties["target"]), ("known", 0, (-3, 8)))
+        self.assertEqual([row[0] for row in case.rows], self.bits)
+        self.assertEqual([row[1] for row in case.rows][510:514], [1, 1, 0, 0])
+        self.assertEqual(case.rows[0][2:4], (1, 1))
+
+    def test_garbled_files_fail(self):
+        with open(self.path) as handle:
+            text = handle.read()
+        lines = text.splitlines()
+        for garbled in [text.replace("cycles 600", "cycles 900"), text.replace("target -3 8", "target -3"),
+                        text.replace("target -3 8", "target 3 0"), text.replace("case known\n", ""),
+                        "\n".join(lines[:-1]) + "\n", text.replace(lines[-1], "f" * 23), text + "\n"]:
+            with open(self.path, "w") as handle:
+                handle.write(garbled)
+            with self.assertRaises(ValueError, msg=garbled[:80]):
+                logic.read_bitstream(self.path)
 
 
 if __name__ == "__main__":

@@ -42,6 +42,21 @@ class WindowTest(unittest.TestCase):
             run(loop, rows[-1:])
             self.assertEqual(loop.accumulator, accumulator)
 
+    def test_taper_at_the_dmod_edges(self):
+        # alternating bits balance every half; a one taken away at an even
+        # place of the DMOD-low half weighs its weight in 1/32 count, which
+        # the accumulator takes at 32 a count
+        for place, accumulator in [(0, -1), (30, -31), (254, -32), (480, -32), (510, -2)]:
+            loop = offset.OffsetLoop(window_log2=0)
+            rows = [(1 - cycle % 2, 1 if cycle < 512 else 0, 1 if cycle == 0 else 0) for cycle in range(1024)]
+            rows[512 + place] = (0, 0, 0)
+            run(loop, rows)
+            self.assertEqual(loop.accumulator, accumulator, f"one taken away at {place}")
+
+    def test_weights(self):
+        self.assertEqual([offset.weight(p) for p in (0, 1, 30, 31, 32, 255, 479, 480, 481, 510, 511)],
+                         [1, 2, 31, 32, 32, 32, 32, 32, 31, 2, 1])
+
     def test_update_reaches_the_next_code(self):
         # +4 counts from 0.5 LSB make 1.0 LSB, so the code after the last bit is 1
         loop = offset.OffsetLoop(window_log2=0)
