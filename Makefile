@@ -18,7 +18,7 @@ PEX       := $(BUILD)/layout/ota_ctov_pex.spice
 PICTURE   := doc/ota_ctov_layout.png
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all osdi xspice synth gds pex png model unit logic-bench logic-bench-gates \
+.PHONY: all osdi xspice synth gds pex png model bitstreams plots plots-check unit logic-bench logic-bench-gates \
         check signoff test demo corners clean
 
 all: osdi xspice synth gds pex
@@ -85,6 +85,21 @@ png: $(GDS)
 model:
 	$(PYTHON) model/coefficients.py
 
+# closed-loop model bitstreams of the logic bench, committed with their generator
+bitstreams:
+	$(PYTHON) tb/model_bitstreams.py
+
+# ---------------------------------------------------------------- datasheet curves
+# from the last sign-off run of signoff/argkmod.toml; plots-check draws
+# them into build/ so that CI runs the script on every landing
+SPEC_RUN := $(BUILD)/signoff/argkmod/spec
+
+plots:
+	$(PYTHON) doc/plots.py $(SPEC_RUN) doc
+
+plots-check:
+	$(PYTHON) doc/plots.py $(SPEC_RUN) $(BUILD)/plots
+
 # ---------------------------------------------------------------- tests
 unit: osdi xspice
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -103,6 +118,7 @@ signoff: all
 	done; exit $$status
 
 test: all check signoff
+	$(MAKE) plots-check
 
 # ---------------------------------------------------------------- crossed corners
 # The shortest bench of each block at the crossings of the supply,

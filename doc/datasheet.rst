@@ -10,28 +10,80 @@ argkmod capacitive accelerometer readout
 
 argkmod reads a capacitive MEMS accelerometer in a one-bit force-feedback
 sigma-delta loop at 250 kHz on IHP SG13G2 sg13_lv devices. In each cycle
-the mass is stepped while the C-to-V stage senses the difference of the
-two electrode capacitances by correlated double sampling, a
+the proof mass is stepped while the C-to-V stage senses the difference of
+the two electrode capacitances by correlated double sampling, a
 switched-capacitor integrator and lead compensator filter the result, and
-a strobed comparator decides the bit BS. The bit then selects the
-electrode that pulls the mass back in the feedback phase, so the mean of
-BS times 8 g is the input acceleration.
+a strobed comparator decides the bit BS. The bit selects the electrode
+that pulls the mass back in the feedback phase, so the mean of BS in
+units of full scale (8 g) is the input acceleration.
 
-Bondwire mismatch between the mass and one electrode shifts the output.
-It is removed by spring-constant modulation: when DMOD is high, the
-spring-constant phase 3K drives both electrodes to VDD, which softens the
-mass by an amount that depends on the mismatch alone. A correlator of BS
-with DMOD in the logic steps the offset capacitor DAC (ODAC) until the
-component at 244 Hz vanishes. In preset mode the ODAC code is taken from
-pins instead.
+Bondwire coupling between the mass and one electrode adds a mismatch
+that the loop reads as acceleration, and it drifts after a factory trim.
+argkmod removes it while it runs. A square wave DMOD at 244 Hz drives
+both electrodes to VDD in a short phase of each cycle, which softens the
+mass spring. The output component at 244 Hz then depends on the mismatch
+alone, and a correlator in logic steps a 6-bit offset capacitor DAC
+(ODAC) on each summing node until that component vanishes. The loop can
+also be held, with the ODAC code preset from pins.
 
-2 Operation
+2 Block diagram
+---------------
+
+The signal path of the sense phase runs from left to right.
+
+.. code-block:: text
+
+   MASS ---+                +-------+    +------------+    +-------------+    +------------+
+   SENP ---+--- mux (tg) ---| ctov  |--->| integrator |--->| compensator |--->| comparator |--+--> BS
+   SENN ---+        ^       +-------+    +------------+    +-------------+    +------------+  |
+                    |           ^   odac      ^                  ^                  ^         |
+                    +-----------+-------------+------------------+------------------+         |
+                                         phase_drv (11 lines, clock-loss guard)               |
+                                              ^                                               |
+   CLK, RST_N, MOD_EN, ODAC_* ----> argkmod_digital: phases, DMOD, offset loop <-------------+
+
+Each analog block is one SPICE subcircuit in ``cir/``. The C-to-V
+amplifier ``ota_ctov`` is also drawn, and every figure below that comes
+from transistors uses its extracted netlist. The logic is SystemVerilog
+in ``rtl/``: ``argkmod_phases`` (tick counter, phase decode, bit strobe,
+DMOD) and ``argkmod_offset`` (correlator, accumulator, dither and ODAC
+selects) under the top ``argkmod_digital``.
+
+3 Pins
+------
+
+The pins of the readout are listed below.
+
+===========================  =========  =======================================================
+Pin                          Direction  Description
+===========================  =========  =======================================================
+VDD, VSS                     supply     1.08 to 1.32 V
+VREF                         input      1.0 V reference, sense step and feedback level
+IBIAS                        input      5 uA bias current into the readout
+CLK                          input      8 MHz clock, 32 ticks a cycle
+RST_N                        input      asynchronous reset, low active
+MASS, SENP, SENN             analog     proof mass and sense electrodes
+BS, BS_STB                   output     bitstream and its strobe at 250 kHz
+MOD_EN                       input      enables DMOD and the offset loop
+ODAC_PRESET                  input      holds the offset loop and takes the code from ODAC_CODE
+ODAC_CODE[6:0]               input      sign (bit 6 set for negative) and magnitude of the code
+===========================  =========  =======================================================
+
+A positive code cancels a positive mismatch, a coupling from the mass
+pad to SENP. MOD_EN and ODAC_PRESET are taken at the start of each
+cycle. DMOD is high for the first 512 cycles after reset and then
+alternates every 512 cycles while MOD_EN is high.
+
+4 Operation
 -----------
 
+4.1 Phases
+~~~~~~~~~~
+
 A cycle is 32 ticks of the 8 MHz clock. The phase logic decodes a tick
-counter into eleven lines, and ``phase_drv`` buffers them with a rising
-edge delay of 2.8 to 3.8 ns so that phases sharing a node never overlap.
-The phases of one cycle are listed below.
+counter into eleven lines, and ``phase_drv`` buffers them with a
+break-before-make delay so that phases sharing a node never overlap. The
+phases of one cycle are listed below.
 
 =====  ========  ============================================================
 Phase  Ticks     Action
@@ -51,92 +103,209 @@ Phase  Ticks     Action
 
 Reset and a stopped clock give the safe state, in which every sensor node
 is at 0 and the switched-capacitor stages are in reset. The clock-loss
-guard in ``phase_drv`` restarts two timers on each edge of line e1 and
-forces the safe state 3.4 to 6 us after the last edge. The edge delay and
-the timeout come from runs made while these drivers were sized (design
-note 07 for the timeout), which no committed bench repeats; the sign-off
-judges the guard by the mass excursion of the ``clock_loss`` bench.
+guard in ``phase_drv`` forces that state a few microseconds after the
+last edge of the sense line.
 
-3 Blocks
---------
+4.2 Offset loop
+~~~~~~~~~~~~~~~
 
-Each block is one SPICE subcircuit in ``cir/``. The C-to-V amplifier is
-also drawn, and every bench simulates its extracted netlist.
+With MOD_EN high and ODAC_PRESET low, ``argkmod_offset`` correlates BS
+with DMOD over windows of four whole modulation periods (16.4 ms). Each
+cycle's BS XOR DMOD is weighted by its place in the half period: the
+weight rises over the first 32 cycles of each half period and falls over
+the last 32, so the state of the loop at a DMOD edge does not reach the
+count. The excess of a window is clamped to four counts and added to an
+accumulator with 8 fraction bits at 1/8 LSB a count. The integer part
+is the ODAC code, saturating at +-63, and a first-order sigma-delta at
+250 kHz dithers the fraction onto the code, so the code's mean equals
+the accumulator. A window whose ones fraction lies outside 5 to 95%
+(overload) is discarded, and a change of MOD_EN or ODAC_PRESET restarts
+the window. ``doc/offset_logic.rst`` gives the registers and timing.
 
-=============  ==============================================================
-Block          Contents
-=============  ==============================================================
-tg_s/m/l       transmission gates in three sizes
-tg_cmfb        minimum transmission gate of the switched-capacitor CMFB
-mux            sense, feedback and modulation switches of the sensor nodes
-ota_ctov       folded-cascode OTA, PMOS input, switched-capacitor CMFB,
-               drawn (53.6 x 117.4 um)
-ctov           C-to-V stage with CDS hold CH1 = 8 pF and CF1 = 0.5 pF
-odac           two binary arrays of 1.45 um MIM units, 0.25 fF LSB at the
-               sensor, +-63 LSB
-ota_sc         smaller folded-cascode OTA of the integrator and compensator
-intcomp        integrator (0.25 pF into 1 pF) and lead compensator
-comparator     preamplifier, regenerative latch and SR latch
-bias           current mirrors from IBIAS, cascode biases, VCM, a buffered
-               VCMI and a decoupled VREF/16
-drv_low/high   phase line drivers, low or high while the clock is lost
-phase_drv      eleven line drivers and the clock-loss guard
-=============  ==============================================================
+5 Electrical characteristics
+----------------------------
 
-The logic (``rtl/``) holds the tick counter, the phase decode, the bit
-strobe, the DMOD divider (high for the first 512 cycles after reset) and
-the offset loop, which drives the ODAC selects. The offset loop logic
-description gives its rules, registers and logic bench.
+The table below gives each figure at the typical, slow and fast corners
+(tt 1.2 V 27 C; ss 1.08 V -20 C with worst-case passives; ff 1.32 V 85 C
+with best-case passives) as minimum, typical and maximum over the three,
+with the source of the figure and the run that made it (section 11).
+*Extracted* means transistors with the extracted C-to-V amplifier and the
+other blocks as schematics with junction areas and estimated wire loads.
+Noise is an estimate from ``.noise`` for a clocked circuit.
 
-4 Characteristics
------------------
+=======================================  ===========  ===========  ===========  ======  ============  ===
+Parameter                                Min          Typ          Max          Unit    Source        Run
+=======================================  ===========  ===========  ===========  ======  ============  ===
+Bitstream mean error, 128 cycles         0            0            0            FS      extracted     A
+Full scale                                            8                         g       design
+Maximum stable input                     0.98                                   FS      model         A
+C-to-V gain                              1.540        1.686        1.859        mV/fF   extracted     A
+C-to-V gain, model against transistors   0.02         0.16         0.16         %       model         A
+C-to-V settling error at 1 us            6.1e-6       7.5e-6       8.1e-5       %       extracted     A
+Input-referred noise (estimate)          1.93         2.20         3.02         aF/rtHz extracted     A
+Total power, logic included                           RUNA_POWER                mW      extracted     A
+ODAC LSB at the sensor                   0.2269       0.2510       0.2742       fF      extracted     A
+ODAC range                               -63                       +63          LSB     design
+C-to-V offset at code 0                  -0.081       -0.079       -0.075       fF      extracted     A
+Offset suppression of 7.5 fF             44.4         44.4         49.2         dB      model         A
+Offset loop convergence from 7.5 fF                   1.4 to 1.5                s       model         A
+Code move after a 1 g step               0.45         0.49         0.53         LSB     model         A
+Start-up to amplifier common modes       14.0         18.0         18.0         us      extracted     A
+=======================================  ===========  ===========  ===========  ======  ============  ===
 
-The design values below set the loop. Measured results at each corner,
-with the run that made them, are in section 3 of the README.
+6 Noise budget
+--------------
 
-=======================  ====================================================
-Quantity                 Value
-=======================  ====================================================
-Supply, temperature      1.08 to 1.32 V, -20 to 85 C
-Sampling rate            250 kHz, 32 ticks of 125 ns a cycle
-Full scale               8 g, the average feedback force at VREF = 1.0 V
-C-to-V                   CF1 = 0.5 pF, CH1 = 8 pF a side
-Integrator               0.25 pF into 1 pF
-Compensator              Ki : Kp : Kd = 0.2 : 2 : 16 against the C-to-V output
-ODAC                     0.25 fF a step, signed code of -63 to +63
-Modulation               DMOD at 244 Hz, the sampling rate divided by 1024
-Bias                     IBIAS = 5 uA, VCM = VREF/3 buffered as VCMI
-Clock-loss guard         safe state 3.4 to 6 us after the last e1 edge
-=======================  ====================================================
+ngspice has no periodic noise analysis, so each sampled noise source is
+taken with ``.noise`` in the configuration where it is sampled, carried
+to the C-to-V output with a gain from charge conservation on the summing
+node and on the OTA input behind CH1, folded into 0 to fs/2, and
+referred to the input through the C-to-V gain. The terms at each corner
+are listed below. The specification's limit of 4 aF/rtHz applies at
+typical.
 
-5 Layout
+==========================================  =========  =========  =========
+Term (aF/rtHz at the input)                 Typical    Slow       Fast
+==========================================  =========  =========  =========
+C-to-V amplifier sample held on CH1 in 1A   1.755      1.519      2.460
+C-to-V amplifier in the sense phase         1.085      0.962      1.513
+integrator sample held on CH2               0.492      0.479      0.568
+integrator in the sense phase               0.566      0.526      0.686
+total, root sum of squares                  2.195      1.934      3.022
+==========================================  =========  =========  =========
+
+The held sample is carried by a gain of 14.3 at typical, and 78% of its
+variance comes from the C-to-V amplifier itself. The typical column is
+the ``noise`` bench of run A, the slow and fast columns the same deck
+run by the ``model`` bench of run A.
+
+.. image:: noise_terms.png
+   :width: 70%
+
+7 Offset cancellation
+---------------------
+
+The offset loop is judged in the error model, because its 244 Hz period
+and its convergence over some 1.5 s are far beyond a transistor run. The
+``model`` bench runs, at each corner, the block decks that give the
+model its parameters (the open-loop gain, input capacitance and settling
+time constant of the C-to-V amplifier, the MIM density, the LSB of each
+ODAC array, the C-to-V offset and DMOD shift, and the noise terms), then
+the loop from code 0 against 7.5 fF of mismatch for 512 modulation
+periods, and judges the last 64. Suppression is 20 log10 (7.5 fF / r),
+where r is the RMS of the residual mismatch averaged over each period.
+The results are listed below.
+
+======================================  =========  =========  =========
+Figure (model, run A)                   Typical    Slow       Fast
+======================================  =========  =========  =========
+suppression of 7.5 fF                   44.4 dB    47.3 dB    49.2 dB
+residual, RMS of period means           45 aF      32 aF      26 aF
+residual, mean                          43 aF      27 aF      22 aF
+mean code                               29.39      26.98      32.59
+largest code move after a 1 g step      0.49 LSB   0.53 LSB   0.45 LSB
+======================================  =========  =========  =========
+
+The mismatch that the loop cancels includes the C-to-V offset of the
+amplifier, so the code settles near (7.5 fF + offset) / LSB. The 1 g
+step falls in the middle of a half period with DMOD high, and the move
+is read against a run without the step from the same state; the clamp of
+four counts bounds it to 0.5 LSB a window. The C-to-V shift between
+DMOD low and high enters the model as a mismatch present only with DMOD
+high; it is -0.014 to +0.007 aF at the three corners and -0.025 to
++0.200 aF in four slow mismatch runs of the ``odac`` bench, which the
+loop reads as about 8.5 times as much mismatch.
+
+.. image:: offset_loop.png
+   :width: 70%
+
+8 Dynamic behaviour
+-------------------
+
+The loop at typical with a 0.25 FS input and a cancelled 7.5 fF mismatch
+is shown below, from the whole readout on transistors, with the loop
+model fed the same bits and DMOD. The C-to-V output after the mass step
+is shown with its distance from the final value.
+
+.. image:: loop_typical.png
+   :width: 70%
+
+.. image:: ctov_settling.png
+   :width: 70%
+
+9 Layout
 --------
 
 The C-to-V amplifier is drawn by ``layout/ota_ctov.py`` with the kit's
-PCells, 53.6 by 117.4 um as ``make gds`` prints it. The input pair is a common-centroid array with
-dummies in its own n-well on the tail, the sinks and current sources are
-interleaved rows with dummies, and the CMFB capacitors lie symmetrically
-about the axis of the pair with via stacks up to TopMetal1. Every bench
-simulates its extracted netlist, with the fingers of each device merged.
-The layout is shown below.
+PCells, 53.6 by 117.4 um as ``make gds`` prints it. The input pair is a
+common-centroid array with dummies in its own n-well on the tail, the
+sinks and current sources are interleaved rows with dummies, and the
+CMFB capacitors lie symmetrically about the axis of the pair with via
+stacks up to TopMetal1. It passes DRC and LVS in ``signoff/ota_ctov.toml``.
+The other analog blocks are schematics. The logic is placed and routed
+by the kit's OpenROAD flow (``flow/``) on a 180 by 180 um die, as a check
+of its timing at 8 MHz; that layout is not delivered.
 
 .. image:: ota_ctov_layout.png
    :width: 50%
 
-6 Limitations of this release
------------------------------
+10 Integration notes
+--------------------
 
-Every transistor bench runs with the ODAC code preset from ODAC_PRESET
-and ODAC_CODE, and a positive code cancels a positive mismatch between
-the mass and SENP. The offset loop logic is run in Icarus against its
-bit-exact model, and never with the transistor circuit. The other blocks
-are schematic netlists with junction areas and estimated wire loads.
+The benches load and drive the readout as listed below, and the figures
+of section 5 hold for these conditions.
 
-The C-to-V offset at code 0 is -0.08 fF at typical with the drawn
-amplifier, well inside the 0.3 fF that the loop allows, but four slow
-mismatch samples spread it from -0.24 to +0.39 fF (``odac`` bench, the
-sign-off runs that the README results name). The offset loop of the next release
-removes it together with the bondwire mismatch.
+======================  ===================================================================
+Item                    Bench condition
+======================  ===================================================================
+Supply                  VDD through 0.5 Ohm
+VREF                    1.0 V through 10 Ohm; it charges the electrodes and pads every cycle
+IBIAS                   5 uA ideal current into the pin
+Sensor                  C0 = 1 pF a side, d0 = 2 um, 10 fF/g, Q = 1, 5 kOhm in series and
+                        5 pF to ground at each of MASS, SENP and SENN
+CLK                     8 MHz, 1 ns edges
+Logic inputs            through 1 kOhm
+Logic outputs           each line through the 1 kOhm drive of a standard cell
+======================  ===================================================================
+
+The one-sided pull-in voltage of the bench sensor is 0.96 V, below VREF,
+so the clock-loss guard must stay connected: a clock stopped in phase 2
+or 3K would otherwise snap the mass in within 0.35 to 1.3 ms. For a
+factory trim, ODAC_PRESET with the code nearest to the measured mismatch
+holds the loop; with ODAC_PRESET low and MOD_EN high the loop then tracks
+drift. The bitstream carries the 244 Hz modulation residue of the
+remaining offset and the dither of the code, whose lowest tone can reach
+about 1 kHz at a few aF for fractions near a whole code; a decimation
+filter that rejects 244 Hz and its harmonics removes the first.
+
+11 Runs
+-------
+
+Every figure above names one of the runs below.
+
+===  ==========================================================================================
+Run  Description
+===  ==========================================================================================
+A    RUNA_DESCRIPTION
+===  ==========================================================================================
+
+12 Limitations of this release
+------------------------------
+
+The analog blocks other than the C-to-V amplifier are schematic netlists
+with junction areas and estimated wire loads, and only the amplifier is
+drawn. The noise figure is an estimate from ``.noise`` for a clocked
+circuit. The offset loop is shown in the model and in the logic bench,
+never closed around the transistor circuit: the whole-readout benches
+run with the code preset from pins.
+
+The C-to-V offset at code 0 spreads from -0.24 to +0.39 fF over four slow
+mismatch runs of the ``odac`` bench, above the 0.3 fF that a preset code
+alone allows; the offset loop removes it with the bondwire mismatch.
+
+The logic's timing is checked with the kit's slow Liberty (1.08 V,
+125 C) and fast Liberty (1.32 V, -40 C), the only views the kit has near
+those supplies, and with one nominal extraction of the routing.
 
 Runs of the whole readout can stop in ngspice when a Newton step sends a
 node of the kit's MOS model to NaN. The benches avoid the known cases

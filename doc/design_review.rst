@@ -13,7 +13,9 @@ who had no part in it, and each fault that could be shown with a concrete
 case was fixed in the plan. A second reading of the plan and the
 specification added the cases R1 to R3. A reading of the first circuit's
 netlists and waveforms added RV1 to RV6, and a reading of the revised
-plan RV7 to RV10. The table below lists every
+plan RV7 to RV10. Building the offset loop and its model added RV11,
+and a review of its change by a reviewer with no part in it RV12. Run A
+is the CI run named in the README. The table below lists every
 finding, its severity, the fix or the reason for none, and the test or run
 that covers it. A status of *pending* names the row of ``signoff/pending``
 that holds it open. Figures in the status column come from the sign-off
@@ -52,8 +54,12 @@ runs of 16:54 UTC the same day (design note 47).
      - Integrating correlator with 8 fraction bits and a first-order
        sigma-delta dither of the code; suppression defined on the residual
        averaged over each modulation period.
-     - ``model`` bench and the logic bench of the offset loop
-     - pending: the offset loop and its model are not built yet
+     - ``model`` bench (offset_suppression at every corner); logic bench
+       cases ``model_converge_positive`` and ``model_converge_negative``,
+       which converge to fractional targets on bitstreams of the model
+     - done; 44.4 / 47.3 / 49.2 dB at typical / slow / fast (run A); both
+       logic cases within 0.5 LSB of their targets, the logic equal to the
+       model in every cycle
    * - DR3
      - A clock that stops in phase 2 or in 3K holds an electrode near or
        above the pull-in voltage of 0.96 V, and the proof mass snaps in
@@ -74,7 +80,7 @@ runs of 16:54 UTC the same day (design note 47).
      - logic bench cases ``dr4_overload_ones``, ``dr4_overload_zeros``,
        ``dr4_mod_en_low``, ``dr4_preset``, ``dr4_restart_mod_en`` and
        ``dr4_restart_preset``
-     - pending: the offset logic is not built yet
+     - done; 0 failures in the ``logic`` bench (run A)
    * - DR5
      - An analog 8 MHz clock and a transistor-level logic run make the two
        longest benches take 29 and 40 minutes a corner.
@@ -104,7 +110,8 @@ runs of 16:54 UTC the same day (design note 47).
      - The model derives the gain from charge conservation on the summing
        nodes and scales the capacitors by the MIM density of the corner.
      - ``model`` bench, row model_agreement
-     - pending: the model bench is not built yet
+     - done; the model's gain is within 0.16 / 0.05 / 0.02 % of the
+       transistors' at typical / slow / fast (run A)
    * - DR8
      - With full scale equal to the feedback level, an input of 8 g needs
        an all-ones bitstream, which a one-bit loop cannot hold.
@@ -124,7 +131,9 @@ runs of 16:54 UTC the same day (design note 47).
        the cancelling code, with the negative pair at the slow corner and
        the positive pair elsewhere and in ``loop_typical``.
      - ``loop``, ``loop_typical``
-     - done; loop_typical and loop at every corner give a mean error of 0 with codes +30, -27 and +33
+     - done; loop_typical and loop at every corner give a mean error of 0 with codes +30, -27 and +33; the
+       ``model`` bench takes the LSB of each array with its sign (0.2510 and 0.2510 fF at typical, run A), and
+       the logic bench case ``model_converge_negative`` converges to a negative code for a mismatch at SENN
    * - R2
      - No transistor run has DMOD low, so an error of the C-to-V that
        follows DMOD, which the offset loop reads as offset, goes unseen.
@@ -134,7 +143,9 @@ runs of 16:54 UTC the same day (design note 47).
        slow mismatch runs. The figure becomes a parameter of the offset
        loop in the model.
      - ``odac`` (figure dmod_shift_af, stretch row odac_dmod_shift)
-     - bench done, -0.025 to +0.200 aF over the slow mismatch runs; model parameter pending with the model
+     - done; -0.025 to +0.200 aF over the slow mismatch runs; the ``model``
+       bench takes the shift of each corner (-0.014 to +0.007 aF, run A)
+       as a mismatch present only with DMOD high
    * - R3
      - A guard timed from CLK edges trips in the whole-readout bench, where
        CLK is an event source and only the phases are bridged.
@@ -226,10 +237,13 @@ runs of 16:54 UTC the same day (design note 47).
    * - RV8
      - No update gain of the offset loop met 32 dB as first planned.
      - high
-     - Belongs to the offset loop of the next release: the excess enters
-       at fraction bit 5, and the model steps the mechanics once a phase.
+     - The excess enters at fraction bit 5, and the model steps the
+       mechanics once a phase with the exact linearised solution (about
+       45 us of CPU a cycle). The count was then found too noisy for that
+       gain (RV11).
      - ``model`` bench, logic bench
-     - pending: the offset loop and its model are not built yet
+     - done; the model's loop gives the same bits as the tick-by-tick
+       model on a known case (``tests/test_phase_loop.py``); see RV11
    * - RV9
      - Routes on Metal1 to Metal3 alone cannot reach the MIM plates of
        the CMFB capacitors.
@@ -241,7 +255,37 @@ runs of 16:54 UTC the same day (design note 47).
    * - RV10
      - An input step inside a window moves the ODAC code by up to 4 LSB.
      - medium
-     - Belongs to the offset loop of the next release: each window's
-       excess is clamped to +-4 counts.
-     - model case with a 1 g step, logic bench case ``rv10_step``
-     - pending: the offset loop and its model are not built yet
+     - Each window's excess is clamped to +-4 counts.
+     - model case with a 1 g step in the middle of a half period with DMOD
+       high, read against a run without it; logic bench case ``rv10_step``
+     - done; the code moves by 0.49 / 0.53 / 0.45 LSB at typical / slow /
+       fast (run A), and under one LSB in ``rv10_step``
+   * - RV11
+     - With a plain count of BS XOR DMOD the window excess has 2.4 counts
+       of noise, not one: the loop state at each DMOD edge enters the
+       count twice. The model at the slow corner gave 29.9 dB; lower
+       gains and longer windows did not hold 32 dB in every 64-period
+       record (design note 60).
+     - high
+     - Each cycle's BS XOR DMOD is weighted by a trapezoid that rises over
+       the first 32 cycles of its half period and falls over the last 32.
+       Every other rule of the loop is kept. Noise of a window 0.39
+       counts against 0.35 counts per LSB at 1.08 V.
+     - ``model`` bench at every corner; ``tests/test_offset.py`` checks
+       the weights on known windows
+     - done; 44.4 / 47.3 / 49.2 dB (run A)
+   * - RV12
+     - A review of the change of RV11 showed three faults around it. The
+       model's 1 g step fell on a DMOD edge, where it cancels with or
+       without the clamp. The logic stored the accumulator divided by 32,
+       which the weighted update no longer allows (24.7 dB when the
+       fraction is dropped). With any fraction of 1/256 the dither's
+       lowest tone falls to about 1 kHz, at some 2 aF.
+     - medium
+     - The step falls in the middle of a half period with DMOD high and
+       is read against a run without it. The accumulator keeps all 8
+       fraction bits and the dither error 8 bits. The dither tone is
+       stated in the datasheet's integration notes.
+     - ``model`` bench (step_code_move_lsb); logic bench (every case
+       compares each cycle's code with the model)
+     - done (run A)

@@ -18,12 +18,24 @@ start, where the cycle counter of ``argkmod_phases`` wraps to 0.
 
 The loop is enabled in a cycle when MOD_EN is high and ODAC_PRESET is
 low. In every enabled cycle of a window the bit is counted twice: BS
-XOR DMOD into the count X, and BS into the ones count O. The cycle in
-which the last bit of a window arrives applies these rules in order.
+XOR DMOD into a weighted sum S, and BS into the ones count O. The weight
+w of a cycle at place p (0 to 511) of its half period is
+min(32, p + 1, 512 - p), so it rises over the first 32 cycles of each
+half period and falls over the last 32, and S gains w when BS XOR DMOD
+is 1 and loses w when it is 0. S is therefore twice the excess of the
+count over its half, in 1/32 of a count. The cycle in which the last
+bit of a window arrives applies these rules in order.
 
 1. A window with 20 O < W or 20 O > 19 W is an overload and is discarded.
-2. Otherwise the excess E = X - W/2 is clamped to -4 to +4.
-3. The accumulator A takes A + 32 E and saturates at +-63 x 256.
+2. Otherwise the excess E = S / 64 counts is clamped to -4 to +4.
+3. The accumulator A takes A + 32 E (that is, S / 2) and saturates at
+   +-63 x 256.
+
+The taper keeps the loop state at the DMOD edges out of the count. With
+plain weights the state error of the one-bit loop at each edge entered
+the count twice, and a window read the residual to about 6 LSB, which
+left the code some 0.9 LSB rms from its target in the model (design
+note 60).
 
 Every cycle then runs one step of a first-order sigma-delta on the
 fraction, s = err + (A mod 256), and the code of the next cycle is
@@ -69,22 +81,21 @@ selp, seln      6      ODAC selects, a positive code on seln
 3 Registers
 -----------
 
-A moves only in steps of 32 between rails that are multiples of 32, so
-its five lowest bits and those of err are always zero and are not stored.
 The registers are listed below, with their widths in the readout (N = 2).
 
 ===============  ==========  ====================================================
 Register         Bits (N=2)  Content
 ===============  ==========  ====================================================
-xor_count        N + 11, 13  X of the window so far
+weighted         N + 16, 18  S of the window so far, two's complement
+position         9           place of the next bit in its half period
 ones_count       N + 10, 12  O of the window so far; an all-ones window reads 0,
                              which is an overload as well
 periods          N, 2        whole periods of the window so far
 counting         1           a window is in progress
 window_done      1           the window ended with this cycle's bit
 enable_last      1           enable of the cycle before
-accumulator      10          A / 32, two's complement
-dither           3           err / 32
+accumulator      15          A, two's complement
+dither           8           err
 selp, seln       12          ODAC code of the next cycle
 enable           1           in ``argkmod_digital``, the enable of this cycle
 ===============  ==========  ====================================================
@@ -160,14 +171,34 @@ target NUM DEN         the mean code over the last 16 windows must lie within
 hold_code FROM TO      the code may not change from row FROM to row TO
 hold_accumulator F T   A may not change from row F to row T
 accumulator_span F T M A may span at most M (in 1/256 LSB) from row F to row T
-accumulator_start A    A before the first row, a multiple of 32, forced once
+accumulator_start A    A before the first row, forced once
 columns ...            ends the header
 =====================  =========================================================
 
-A case from the closed-loop model is added as a file of that form in
-``tests/cases/logic/`` with the extension ``.stim``. The bench checks its
-code column against ``model/offset.py`` before it runs it, and fails on
-any difference or garbled line. The convergence case of design review DR2
-(a known fractional target), the sign convention (a positive mismatch at
-SENP gives a positive code) and one bitstream on which the logic and the
-model are shown equal come from that model and are not yet in the bench.
+A stored case in that form goes in ``tests/cases/logic/`` with the
+extension ``.stim``; the bench checks its code column against
+``model/offset.py`` before it runs it, and fails on any difference or
+garbled line.
+
+The cases of the closed loop come from the loop model. ``tb/model_bitstreams.py``
+runs the model at the typical corner with the offset loop closed from
+code 0 against a mismatch of a known number of LSB, and writes the
+bitstream, packed 256 bits a line, to ``tests/cases/logic/NAME.bits``
+with the window and the target code in its header. The bench rebuilds
+every row from the bits as the readout would see them (MOD_EN high from
+reset), takes the code of each cycle from ``model/offset.py``, and checks
+the logic against it in every cycle and its mean code over the last 16
+windows against the target. The two cases are listed below. Together they
+show convergence to a fractional target (design review DR2), the sign
+convention (a positive mismatch at SENP gives a positive code, a negative
+one a negative code) and the logic equal to the model on the model's own
+bitstreams.
+
+=========================  ==========================================================
+Case                       Content and property
+=========================  ==========================================================
+model_converge_positive    N = 2, a mismatch of +21/8 LSB at SENP, 384 periods; the
+                           mean code of the last 16 windows within 0.5 LSB of +2.625
+model_converge_negative    N = 0, a mismatch of -11/8 LSB (at SENN), 272 periods; the
+                           mean code of the last 16 windows within 0.5 LSB of -1.375
+=========================  ==========================================================

@@ -142,16 +142,20 @@ def read_offset_record(path):
 
 
 def offset_plot(spec, out):
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, (linear, logarithmic) = plt.subplots(1, 2, figsize=SIZE)
+    bound = 7.5 / 10 ** (32 / 20)
     for name, color in [("typical", "tab:blue"), ("slow", "tab:orange"), ("fast", "tab:green")]:
         time, residual = read_offset_record(os.path.join(spec, "model", name, "offset_loop.csv"))
-        axis.plot(time, residual * 1e-3, color=color, linewidth=0.9, label=name)
-    axis.axhline(7.5 / 10 ** (32 / 20), color="tab:red", linestyle="--", linewidth=0.8, label="32 dB of 7.5 fF")
-    axis.axhline(-7.5 / 10 ** (32 / 20), color="tab:red", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("time from code 0 (s)")
-    axis.set_ylabel("residual mismatch, period mean (fF)")
-    axis.set_title("offset loop from a 7.5 fF mismatch, model with each corner's block figures", fontsize=9)
-    axis.legend(fontsize=7)
+        linear.plot(time, residual * 1e-3, color=color, linewidth=0.9, label=name)
+        logarithmic.semilogy(time, np.maximum(np.abs(residual) * 1e-3, 1e-4), color=color, linewidth=0.7)
+    logarithmic.axhline(bound, color="tab:red", linestyle="--", linewidth=0.8, label="32 dB of 7.5 fF")
+    linear.set_xlabel("time from code 0 (s)")
+    linear.set_ylabel("residual mismatch (fF)")
+    linear.legend(fontsize=7)
+    logarithmic.set_xlabel("time from code 0 (s)")
+    logarithmic.set_ylabel("|residual| (fF)")
+    logarithmic.legend(fontsize=7)
+    figure.suptitle("offset loop from 7.5 fF, period means, model with each corner's block figures", fontsize=9)
     save(figure, out, "offset_loop.png")
 
 

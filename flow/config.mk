@@ -27,11 +27,11 @@ export SETUP_SLACK_MARGIN = 0.10
 
 # ---------------------------------------------------------------- floorplan
 # The TopMetal power ring needs a core of 100 um or more with 20 um
-# around it. The phase logic fills a fifth of this core, which leaves
-# room for the offset loop.
-export DIE_AREA      = 0 0 180 180
-export CORE_AREA     = 20 20 160 160
-export PLACE_DENSITY = 0.55
+# around it. The logic with the offset loop fills about 30% of this
+# core; at 60% in a 140 um core the detailed router took 9 minutes.
+export DIE_AREA      = 0 0 240 240
+export CORE_AREA     = 20 20 220 220
+export PLACE_DENSITY = 0.40
 
 # The platform's tracks miss the cell grid, so Metal1 to Metal5 get
 # tracks on the 0.48 um site and on the 0.42 um pitch of the rows.

@@ -21,9 +21,9 @@ DERATE    = 0.05
 # Their outputs are left open, so they have no parasitics to annotate.
 DUMMY_LOAD = re.compile(r"^clkload\d+/\w+$")
 
-# Buffers may be removed or rebuilt by the flow's repair steps, and tie
-# cells are duplicated for each load under new names.
-REPLACEABLE = re.compile(r"^sg13g2_(buf|tiehi|tielo)")
+# Buffers and delay cells may be removed or rebuilt by the flow's repair
+# steps, and tie cells are duplicated for each load under new names.
+REPLACEABLE = re.compile(r"^sg13g2_(buf|dlygate|tiehi|tielo)")
 
 
 class FlowError(Exception):

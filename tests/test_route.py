@@ -123,6 +123,12 @@ class CellTest(unittest.TestCase):
         self.assertIn("phases.cycle[0]$_DFFE_PN1P_", layout)
         self.assertEqual(route.missing_cells(netlist, layout), [])
 
+    def test_removed_delay_cell_passes(self):
+        netlist = route.netlist_cells(case("route_netlist.v").replace("sg13g2_buf_8 _131_", "sg13g2_dlygate4sd2_1 _131_"))
+        layout = route.layout_cells(case("route_cells.txt"))
+        self.assertEqual(netlist["_131_"], "sg13g2_dlygate4sd2_1")
+        self.assertEqual(route.missing_cells(netlist, layout), [])
+
     def test_lost_register_and_unplaced_cell_found(self):
         netlist = route.netlist_cells(case("route_netlist.v"))
         layout = route.layout_cells(case("route_cells.txt").replace(
