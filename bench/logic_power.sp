@@ -9,9 +9,6 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/logic/argkmod_digital.spice
 
-* The kit flip-flop stops with "timestep too small" at clock edges when the
-* step may reach 1 ns, so the step is held at 0.5 ns. A 0.2 ns step with
-* reltol of 1e-4 read 6% less power and took twice the time.
 .option method=gear
 
 * ----------------------------------------------------------------------
@@ -22,6 +19,21 @@
 * clock pins is printed beside logic_uw (clock_pin_uw).
 vdd  vdd 0 {vdd}
 vpin pin 0 {vdd}
+
+* ----------------------------------------------------------------------
+* Time steps
+* ----------------------------------------------------------------------
+* With the offset loop in the logic, a largest step of 0.5 ns stopped with
+* "timestep too small" at node clk on the edge of tick 11 (design notes 10
+* and 49). vbrk, on its own node, forces a time point every 0.25 ns from
+* 0.25 ns before to 4.5 ns after each rising edge of CLK and up to 3 ns
+* after each falling edge, and the steps between edges may grow to 5 ns.
+vbrk   brk    0 pwl(0n 0 0.25n 1m 0.5n 0 0.75n 1m 1n 0 1.25n 1m 1.5n 0
++ 1.75n 1m 2n 0 2.25n 1m 2.5n 0 2.75n 1m 3n 0 62.25n 1m 62.5n 0 62.75n 1m
++ 63n 0 63.25n 1m 63.5n 0 63.75n 1m 64n 0 64.25n 1m 64.5n 0 64.75n 1m 65n 0
++ 65.25n 1m 65.5n 0 65.75n 1m 66n 0 66.25n 1m 66.5n 0 66.75n 1m 67n 0
++ 124.75n 1m 125n 0) r=0
+rbrk   brk    0 1k
 
 * ----------------------------------------------------------------------
 * Pins, each through a source resistance
@@ -113,7 +125,7 @@ xl37 selnb5 0 cparasitic c=10f
 .control
 set num_threads=1
 save vdd vdd#branch clk_s vclk#branch ph2 ph3 ph4 ph10 seln1 seln4 seln5 selpb1
-tran 0.1n 4.5u 0 0.5n
+tran 0.1n 4.5u 0 5n
 
 * A failed meas keeps the value set here, which the checks below reject
 let supply   = v(vdd)[0]

@@ -135,8 +135,9 @@ overload_bounds         windows of 204, 205, 3891, 3892 and 3600 ones, either
 random_n2               14 windows of random densities, MOD_EN and preset
                         changes, fixed seed
 reset_mid_run           ``argkmod_digital`` whole: a window that steps the
-                        code, reset in tick 20 of the next one, a new run
-                        from code 0; every output known after reset
+                        code, reset in tick 20 of the next one, then a run
+                        from code 0 whose first window (excess +2) shows
+                        any count left from before; every output known
 rail_high_n0            windows of +4 counts into the upper rail, N = 0, A
                         starting 1.5 LSB short of the rail
 rail_low_n0             the same into the lower rail

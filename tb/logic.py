@@ -101,7 +101,8 @@ def sigma_delta(densities):
 
 def biased(cycles, excess, first=0, mod_en=1):
     """Bits whose density is 1/2 + excess with DMOD low and 1/2 - excess
-    with it high, so that a window sees an excess of W times excess."""
+    with it high, so that a window sees an excess of about W times excess;
+    the phase of the sigma-delta at the DMOD edges adds a few counts."""
     densities = [0.5 + excess * (1 - 2 * modulation(cycle, mod_en)) for cycle in range(first, first + cycles)]
     return list(sigma_delta(densities))
 
