@@ -47,6 +47,7 @@ module argkmod_digital (
     logic [10:0] ph;
     logic        period_start;
     logic        period_end;
+    logic [8:0]  place;
 
     assign phase = ph ^ SAFE_HIGH;
 
@@ -61,7 +62,8 @@ module argkmod_digital (
         .BS_STB       (BS_STB),
         .DMOD         (DMOD),
         .period_start (period_start),
-        .period_end   (period_end)
+        .period_end   (period_end),
+        .place        (place)
     );
 
     // ------------------------------------------------------------------
@@ -91,6 +93,7 @@ module argkmod_digital (
         .dmod         (DMOD),
         .period_start (period_start),
         .period_end   (period_end),
+        .place        (place),
         .enable       (enable),
         .preset       (ODAC_PRESET),
         .preset_code  (ODAC_CODE),

@@ -13,6 +13,7 @@ module argkmod_offset #(
     input  logic       dmod,
     input  logic       period_start,
     input  logic       period_end,
+    input  logic [8:0] place,
     input  logic       enable,
     input  logic       preset,
     input  logic [6:0] preset_code,
@@ -53,7 +54,6 @@ module argkmod_offset #(
     logic                        counting;
     logic                        window_done;
     logic [PERIOD_BITS-1:0]      periods;
-    logic [8:0]                  position;
     logic signed [SUM_WIDTH-1:0] weighted;
     logic [ONES_WIDTH-1:0]       ones_count;
     logic signed [14:0]          accumulator;
@@ -82,11 +82,10 @@ module argkmod_offset #(
     // Each bit weighs 1/32 to 32/32 of a count by its place in the half
     // period, rising over the first 32 cycles and falling over the last
     // 32, so that the loop state at a DMOD edge hardly reaches the count.
-    logic [8:0]                  place;
+    // Windows start at a period start, so the place is the low bits of
+    // the cycle counter.
     logic [5:0]                  share;
     logic signed [SUM_WIDTH-1:0] term;
-
-    assign place = clear ? 9'd0 : position;
 
     always_comb begin
         if (place[8:5] == 4'd0)
@@ -109,7 +108,6 @@ module argkmod_offset #(
             counting    <= 1'b0;
             window_done <= 1'b0;
             periods     <= '0;
-            position    <= '0;
             weighted    <= '0;
             ones_count  <= '0;
         end else begin
@@ -119,7 +117,6 @@ module argkmod_offset #(
                 window_done <= last;
             end
             weighted   <= (clear ? '0 : weighted) + term;
-            position   <= place + 9'(take_bit);
             ones_count <= (clear ? '0 : ones_count) + ONES_WIDTH'(take_one);
             periods    <= (clear ? '0 : periods) + PERIOD_BITS'(take_period);
         end

@@ -13,7 +13,8 @@ module argkmod_phases (
     output logic        BS_STB,
     output logic        DMOD,
     output logic        period_start,
-    output logic        period_end
+    output logic        period_end,
+    output logic [8:0]  place
 );
 
     // ------------------------------------------------------------------
@@ -84,6 +85,7 @@ module argkmod_phases (
     // first and last cycle of a modulation period
     assign period_start = (cycle == 10'd0);
     assign period_end   = (cycle == 10'h3ff);
+    assign place        = cycle[8:0];
 
     // ------------------------------------------------------------------
     // Registers

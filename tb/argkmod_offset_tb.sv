@@ -26,6 +26,7 @@ module argkmod_offset_tb;
     logic       dmod = 1'b0;
     logic       period_start = 1'b0;
     logic       period_end = 1'b0;
+    logic [8:0] place = 9'd0;
     logic       enable = 1'b0;
     logic       preset = 1'b0;
     logic [6:0] preset_code = 7'd0;
@@ -40,6 +41,7 @@ module argkmod_offset_tb;
         .dmod         (dmod),
         .period_start (period_start),
         .period_end   (period_end),
+        .place        (place),
         .enable       (enable),
         .preset       (preset),
         .preset_code  (preset_code),
@@ -186,6 +188,7 @@ module argkmod_offset_tb;
             dmod         = read_dmod[0];
             period_start = read_start[0];
             period_end   = (since_start == PERIOD - 1);
+            place        = 9'(since_start);
             enable       = read_enable[0];
             preset       = read_preset[0];
             preset_code  = (read_code < 0) ? {1'b1, 6'(-read_code)} : {1'b0, 6'(read_code)};
