@@ -10,10 +10,14 @@ softens the mass through a supply-derived drive, only the mismatch produces
 an output at that rate, and an offset capacitor DAC cancels it.
 
 In this release every analog block is sg13_lv transistors, the C-to-V
-amplifier is drawn, extracted and simulated in every bench, the phase
-logic runs in ngspice as gates, and the loop is closed around a bench
-sensor model. The correlator of the offset loop and the error model follow
-in a later release; until then the offset DAC code is preset from pins.
+amplifier is drawn, extracted and simulated in every bench, the logic
+runs in ngspice as gates, and the loop is closed around a bench sensor
+model. The offset loop (correlator, accumulator and dithered ODAC code)
+is synthesisable SystemVerilog with a self-checking bench around the loop
+model and goes through the kit's OpenROAD flow at 8 MHz. An error model
+in numpy and scipy, with its parameters from block simulations at the
+same corner, carries the offset loop over the seconds that it needs to
+converge, which no transistor run can reach.
 
 ## 1 Block diagram
 
@@ -27,7 +31,7 @@ SENN ---+        ^       +-------+    +------------+    +-------------+    +----
                  +-----------+-------------+------------------+------------------+         |
                                       phase_drv (11 lines, clock-loss guard)               |
                                            ^                                               |
-CLK, RST_N, MOD_EN, ODAC_* ----> argkmod_digital (tick counter, phases, DMOD) <-----------+
+CLK, RST_N, MOD_EN, ODAC_* ----> argkmod_digital (phases, DMOD, offset loop) <------------+
 ```
 
 ## 2 Pins
@@ -43,8 +47,8 @@ The pins of the readout are listed below.
 | RST_N | input | asynchronous reset, low active |
 | MASS, SENP, SENN | analog | proof mass and sense electrodes |
 | BS, BS_STB | output | bitstream and its strobe at 250 kHz |
-| ODAC_PRESET, ODAC_CODE[6:0] | input | preset mode and signed code; a positive code cancels a positive mismatch at SENP |
-| MOD_EN | input | enables the spring-constant modulation |
+| ODAC_PRESET, ODAC_CODE[6:0] | input | preset mode, which holds the offset loop, and its signed code; a positive code cancels a positive mismatch at SENP |
+| MOD_EN | input | enables the spring-constant modulation and the offset loop |
 
 ## 3 Results
 
@@ -145,15 +149,19 @@ make test
 
 `make test` builds the sensor model with OpenVAF, the logic with Yosys and
 the layout of the C-to-V amplifier with KLayout, runs the unit tests and
-the logic bench in Icarus, and then runs `signoff run` on every
-configuration in `signoff/`. The project needs these tools: ngspice,
-OpenVAF, Icarus Verilog, Yosys, KLayout, Python 3 with numpy, scipy and
-matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command of this machine, which judges every row of the
-specification at each corner, and the drawn amplifier's DRC and LVS. The
-last line of a `signoff run` is its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which CI prints.
+the phase logic bench in Icarus, runs `signoff run` on every
+configuration in `signoff/`, and then draws the datasheet's curves from
+that run into `build/plots` (`make plots` draws them into `doc/`). The
+sign-off runs the offset logic bench in Icarus, the logic through
+OpenROAD-flow-scripts and the model bench at every corner. The project
+needs these tools: ngspice, OpenVAF, Icarus Verilog, Yosys, KLayout,
+OpenROAD with OpenROAD-flow-scripts (in `$FLOW_HOME`), Python 3 with
+numpy, scipy and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command of this machine, which judges every row
+of the specification at each corner, and the drawn amplifier's DRC and
+LVS. The last line of a `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`, which CI prints.
 
 `make corners` runs the shortest bench of each block at the crossings of
 the supply, temperature, process and passive ranges, outside CI; the
@@ -166,12 +174,13 @@ The sources are arranged as follows.
 | Folder | Contents |
 |---|---|
 | `cir/` | one SPICE subcircuit a block, the core that joins them, capacitor values |
-| `rtl/` | phase logic and offset DAC selects in SystemVerilog |
+| `rtl/` | phase logic and offset loop in SystemVerilog |
+| `tb/` | logic benches in SystemVerilog, the script of the offset logic bench and the generator of its model bitstreams |
 | `bench/` | ngspice testbenches, their measurement scripts and the sensor model |
 | `layout/` | klayout.db script of the C-to-V amplifier, its picture and the finger merge of its extraction |
-| `flow/` | Yosys scripts, the XSPICE netlist writer and the run-time table of a sign-off |
-| `model/` | cycle-by-cycle loop model |
+| `flow/` | Yosys scripts, the XSPICE netlist writer, the OpenROAD flow of the logic and the run-time table of a sign-off |
+| `model/` | loop model tick by tick and phase by phase, the offset loop, the figures of a corner |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `corners/` | configuration of the crossed corners |
-| `tests/` | unit tests, test decks and the planted faults |
-| `doc/` | datasheet, design review table, block figures, design failure notes, layout picture |
+| `tests/` | unit tests, test decks and bitstreams, and the planted faults |
+| `doc/` | datasheet and its plot script, offset logic, design review table, block figures, design failure notes, curves and layout picture |
