@@ -243,7 +243,7 @@ sinks and current sources are interleaved rows with dummies, and the
 CMFB capacitors lie symmetrically about the axis of the pair with via
 stacks up to TopMetal1. It passes DRC and LVS in ``signoff/ota_ctov.toml``.
 The other analog blocks are schematics. The logic is placed and routed
-by the kit's OpenROAD flow (``flow/``) on a 180 by 180 um die, as a check
+by the kit's OpenROAD flow (``flow/``) on a 240 by 240 um die, as a check
 of its timing at 8 MHz; that layout is not delivered.
 
 .. image:: ota_ctov_layout.png

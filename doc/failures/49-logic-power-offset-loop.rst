@@ -29,6 +29,8 @@ by a quarter only, and the power read 4% higher.
 
 Cost: the device evaluations set the CPU, 74 to 80 ms a Newton iteration
 of the new netlist against 24 ms before, and the logic run needs some
-19,500 iterations, so the ``power`` bench takes about 26 core-minutes against
-the 15 of its share. The bench has ``minutes = 45``, since its runs come
-close to the default limit of 30 minutes.
+19,500 iterations. In ``signoff sim`` started at 21:30 UTC on 2026-12-20
+the ``power`` bench took 1475 s of CPU (24.6 core-minutes) against the
+15 of its share, for 0.2764 mW in all and 0.0187 mW of logic. The bench
+has ``minutes = 45``, since its runs come close to the default limit of
+30 minutes.
