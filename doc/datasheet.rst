@@ -143,7 +143,7 @@ C-to-V gain                              1.540        1.686        1.859        
 C-to-V gain, model against transistors   0.02         0.16         0.16         %       model         A
 C-to-V settling error at 1 us            6.1e-6       7.5e-6       8.1e-5       %       extracted     A
 Input-referred noise (estimate)          1.93         2.20         3.02         aF/rtHz extracted     A
-Total power, logic included                           RUNA_POWER                mW      extracted     A
+Total power, logic included                           0.279                     mW      extracted     A
 ODAC LSB at the sensor                   0.2269       0.2510       0.2742       fF      extracted     A
 ODAC range                               -63                       +63          LSB     design
 C-to-V offset at code 0                  -0.081       -0.079       -0.075       fF      extracted     A
@@ -152,6 +152,12 @@ Offset loop convergence from 7.5 fF                   1.4 to 1.5                
 Code move after a 1 g step               0.45         0.49         0.53         LSB     model         A
 Start-up to amplifier common modes       14.0         18.0         18.0         us      extracted     A
 =======================================  ===========  ===========  ===========  ======  ============  ===
+
+The maximum stable input is the largest input tried, 63/64 FS: a run of
+768 cycles keeps its mean within one count of a 128-cycle mean and the
+mass within 0.1 d0 at every corner. The convergence time is the time from
+code 0 after which the period mean of the residual stays within 188 aF,
+32 dB of 7.5 fF.
 
 6 Noise budget
 --------------
@@ -206,8 +212,9 @@ mean code                               29.39      26.98      32.59
 largest code move after a 1 g step      0.49 LSB   0.53 LSB   0.45 LSB
 ======================================  =========  =========  =========
 
-The mismatch that the loop cancels includes the C-to-V offset of the
-amplifier, so the code settles near (7.5 fF + offset) / LSB. The 1 g
+The residual stays within 188 aF from 1.40, 1.51 and 1.41 s after code 0
+at typical, slow and fast. The mismatch that the loop cancels includes
+the C-to-V offset of the amplifier, so the code settles near (7.5 fF + offset) / LSB. The 1 g
 step falls in the middle of a half period with DMOD high, and the move
 is read against a run without the step from the same state; the clamp of
 four counts bounds it to 0.5 LSB a window. The C-to-V shift between
@@ -286,7 +293,9 @@ Every figure above names one of the runs below.
 ===  ==========================================================================================
 Run  Description
 ===  ==========================================================================================
-A    RUNA_DESCRIPTION
+A    the CI run of 2026-12-20 started at 23:00 UTC: ``.ci/run`` on a fresh clone of commit
+     02087f5 with an empty HOME, which ran ``signoff run`` on ``signoff/argkmod.toml`` and
+     ``signoff/ota_ctov.toml``
 ===  ==========================================================================================
 
 12 Limitations of this release

@@ -14,15 +14,14 @@ case was fixed in the plan. A second reading of the plan and the
 specification added the cases R1 to R3. A reading of the first circuit's
 netlists and waveforms added RV1 to RV6, and a reading of the revised
 plan RV7 to RV10. Building the offset loop and its model added RV11,
-and a review of its change by a reviewer with no part in it RV12. Run A
-is the CI run named in the README. The table below lists every
+and a review of its change by a reviewer with no part in it RV12. The
+table below lists every
 finding, its severity, the fix or the reason for none, and the test or run
 that covers it. A status of *pending* names the row of ``signoff/pending``
 that holds it open. Figures in the status column come from the sign-off
-runs of the CI run of 2026-12-20 started at 19:07 UTC (``.ci/run`` on a
-fresh clone of commit 625c244), whose results are also in the README,
-except the ODAC LSB at slow and fast, which comes from the ``signoff sim``
-runs of 16:54 UTC the same day (design note 47).
+runs of run A, the CI run of 2026-12-20 started at 23:00 UTC (``.ci/run``
+on a fresh clone of commit 02087f5), whose results are also in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +118,11 @@ runs of 16:54 UTC the same day (design note 47).
      - Full scale is the feedback level by the usual convention of
        sigma-delta modulators, benches stay within +-0.5 FS, and the
        maximum stable input is a measured figure.
-     - loop model, which prints the maximum stable input
-     - done; the model gives 0.94 FS
+     - ``model`` bench, which prints the maximum stable input at each
+       corner (a run of 768 cycles holds its mean within one count of a
+       128-cycle mean and the mass within 0.1 d0)
+     - done; at least 0.98 FS (63/64, the largest step tried) at every
+       corner (run A)
    * - R1
      - The sign of the ODAC code was not stated. Read the wrong way round,
        every row still passes with no mismatch, while on the chip a 7.5 fF
@@ -221,7 +223,7 @@ runs of 16:54 UTC the same day (design note 47).
      - ``make signoff`` prints the CPU time of the whole run and the time
        of every simulation by bench (``flow/run_times.py``).
      - the CI log and the results table of the README
-     - done; 138 core-minutes in the CI run of 19:07 UTC
+     - done; 222 core-minutes in run A, over the 180 of RV7
    * - RV7
      - The whole-readout runs with their breakpoints, the model, the
        ``odac`` bench and the drawn OTA would take the run to about 240
@@ -233,7 +235,7 @@ runs of 16:54 UTC the same day (design note 47).
        1 us, and ``clock_loss`` forces its time points only while the
        clock runs.
      - the CI log and the results table of the README
-     - open: the whole run fits 180 core-minutes (138), but the small benches take 17.7 against 15, and the loop runs 78.8 against 80 in that run and 84.7 in the CI run of 18:07 UTC; listed in ``signoff/pending``
+     - open: run A used 222 core-minutes against 180; the power bench took 54 against 15 and the loop runs 95 against 80; listed in ``signoff/pending``
    * - RV8
      - No update gain of the offset loop met 32 dB as first planned.
      - high

@@ -34,3 +34,10 @@ the ``power`` bench took 1475 s of CPU (24.6 core-minutes) against the
 15 of its share, for 0.2764 mW in all and 0.0187 mW of logic. The bench
 has ``minutes = 45``, since its runs come close to the default limit of
 30 minutes.
+
+With the tapered count of the offset loop (design note 60) the logic has
+102 flip-flops and 673 cells. In the CI run of 2026-12-20 started at
+23:00 UTC the ``power`` bench took 3253 s (54 minutes) with the machine
+loaded, for 0.279 mW in all and 0.022 mW of logic, and the bench has
+``minutes = 100``. The whole sign-off then exceeds its 180 core-minutes,
+which ``signoff/pending`` holds as ``cpu_budget``.

@@ -53,87 +53,99 @@ The pins of the readout are listed below.
 ## 3 Results
 
 The table below gives every row of the specification and the project's
-own rows, from the CI run of 2026-12-20 started at 19:07 UTC: `.ci/run`
-on a fresh clone of commit 625c244 with an empty HOME, which ran
-`make test` and so `signoff run` on `signoff/argkmod.toml` and
+own rows, from run A: the CI run of 2026-12-20 started at 23:00 UTC,
+`.ci/run` on a fresh clone of commit 02087f5 with an empty HOME, which
+ran `make test` and so `signoff run` on `signoff/argkmod.toml` and
 `signoff/ota_ctov.toml` on the 8 cores of this machine. The C-to-V
-amplifier is the extracted layout in every bench, and the other blocks are
-schematics with junction areas and estimated wire loads.
-`signoff/argkmod.toml` ended SIGNOFF OPEN, with only the rows of the next
-release open, and `signoff/ota_ctov.toml` SIGNOFF PASS. The sign-off runs
-`odac` at typical and in the slow mismatch runs; its LSB and offset at the
-slow and fast corners come from `signoff sim signoff/argkmod.toml odac`
-started at 16:54 UTC the same day, on the same bench. The CPU time is that
-of one run, read by ps inside the whole-readout and `odac` decks, otherwise
-the elapsed time of the run with one run a core.
+amplifier is the extracted layout in every bench, and the other blocks
+are schematics with junction areas and estimated wire loads. Model
+figures come from the error model with the block parameters of the same
+corner, which the `model` bench simulates first. `signoff/argkmod.toml` ended SIGNOFF PASS with all 25 items of the specification met and its three planted faults caught, and `signoff/ota_ctov.toml` SIGNOFF PASS. The CPU
+time is that of one run, read by ps inside the whole-readout decks, by
+the command benches for their own simulations, otherwise the elapsed
+time of the run with one run a core.
 
-| Row | Limit | Figure | Corner | Status | Bench | CPU a run |
-|---|---|---|---|---|---|---|
-| function_typical, bitstream mean error | at most 0.02 FS | 0 FS (input 0.25 FS, 7.5 fF mismatch, code +30) | typical | met | `loop_typical` | 1151 s |
-| bitstream_mean | at most 0.02 FS | 0 / 0 / 0 FS (input -0.1875 FS, codes +30 / -27 / +33) | typical / slow / fast | met | `loop` | 1154 to 1231 s |
-| wrong_decisions (own) | 0 | 0 in every loop run | all | met | `loop`, `loop_typical` | |
-| ctov_settling | at most 0.1 % | 7.5e-6 / 6.1e-6 / 8.1e-5 % | typical / slow / fast | met | `ctov_settle` | 31 s on average |
-| ctov_settling_mismatch | at least 39 of 40 | 40 of 40, worst 2.9e-4 % | slow, 40 runs | met | `ctov_settle` | 31 s on average |
-| noise (estimate) | at most 4 aF/rtHz | 2.20 aF/rtHz | typical | met | `noise` | 34 s |
-| power, logic included | at most 0.6 mW | 0.268 mW (analog 0.258, logic 0.010) | typical | met | `power` | 759 s |
-| ctov_stability | at least 60 deg | 103.6 / 104.6 / 102.1 deg | typical / slow / fast | met | `stability` | 66 s on average |
-| integrator_stability | at least 60 deg | 79.5 / 82.1 / 74.4 deg | typical / slow / fast | met | `stability` | |
-| compensator_stability | at least 60 deg | 103.6 / 104.6 / 102.8 deg | typical / slow / fast | met | `stability` | |
-| cmfb_stability | at least 45 deg | 71.0 / 72.3 / 69.0 deg | typical / slow / fast | met | `stability` | |
-| ctov_1a_stability (own) | at least 60 deg | 88.2 / 91.9 / 84.6 deg | typical / slow / fast | met | `stability` | |
-| integrator_1a_stability (own) | at least 60 deg | 88.3 / 93.0 / 85.1 deg | typical / slow / fast | met | `stability` | |
-| compensator_1a_stability (own) | at least 60 deg | 86.2 / 91.9 / 79.7 deg | typical / slow / fast | met | `stability` | |
-| startup | at most 40 us | 18.0 / 18.0 / 14.0 us | typical / slow / fast | met | `startup` | 36 s on average |
-| clock_loss (own) | at most 0.1 d0 | 0.0049 d0 | fast | met | `clock_loss` | 165 s |
-| odac_lsb (own) | 0.2375 to 0.2625 fF | 0.2510 fF (0.2742 at slow, 0.2269 at fast, from `signoff sim`) | typical | met | `odac` | 98 s |
-| comparator_offset (stretch) | sigma at most 10 mV | 1.73 mV | typical, 40 runs | met | `comparator` | 8 s on average |
-| odac_dmod_shift (stretch) | within +-20 aF | -0.025 to +0.200 aF | slow, 4 runs | met | `odac` | 97 to 104 s |
-| unity_settling (`ota_ctov`) | at most 0.1 % | 4.2e-9 / 3.7e-8 / 5.6e-9 % | typical / slow / fast | met | `ota_unity` | 13 s on average |
-| DRC and LVS of `ota_ctov` | clean, match | 0 errors, 44 devices and 15 ports match | | met | `signoff/ota_ctov.toml` | |
-| offset_suppression | at least 32 dB | not built | | pending | model | |
-| model_agreement | at most 3 % | not built | | pending | model | |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | pending | offset logic | |
-| setup_slack, hold_slack, route_violations | at least 0 ns, 0 violations | not built | | pending | OpenROAD flow | |
+| Row | Limit | Figure | Corner | Source | Status | Bench | CPU a run |
+|---|---|---|---|---|---|---|---|
+| function_typical, bitstream mean error | at most 0.02 FS | 0 FS (input 0.25 FS, 7.5 fF mismatch, code +30) | typical | transistors | met | `loop_typical` | 1362 s |
+| bitstream_mean | at most 0.02 FS | 0 / 0 / 0 FS (input -0.1875 FS, codes +30 / -27 / +33) | typical / slow / fast | transistors | met | `loop` | 1357 to 1400 s |
+| wrong_decisions (own) | 0 | 0 in every loop run | all | transistors | met | `loop`, `loop_typical` | |
+| ctov_settling | at most 0.1 % | 7.5e-6 / 6.1e-6 / 8.1e-5 % | typical / slow / fast | transistors | met | `ctov_settle` | 36 s on average |
+| ctov_settling_mismatch | at least 39 of 40 | 40 of 40, worst 2.9e-4 % | slow, 40 runs | transistors | met | `ctov_settle` | |
+| noise (estimate) | at most 4 aF/rtHz | 2.20 aF/rtHz | typical | transistors, .noise | met | `noise` | 27 s |
+| power, logic included | at most 0.6 mW | 0.279 mW (analog 0.258, logic 0.022) | typical | transistors | met | `power` | 3253 s |
+| offset_suppression | at least 32 dB | 44.4 / 47.3 / 49.2 dB | typical / slow / fast | model | met | `model` | 200 s on average |
+| model_agreement | at most 3 % | 0.16 / 0.05 / 0.02 % | typical / slow / fast | model against transistors | met | `model` | |
+| logic_bench | 0 failures | 0 in 15 cases, 960,152 cycles | | Icarus | met | `logic` | 80 s |
+| logic_reset | 0 unknown outputs | 0 | | Icarus | met | `logic` | |
+| setup_slack | at least 0 ns | 8.58 ns | slow Liberty, 5 % derate | routed logic | met | `flow` | 548 s |
+| hold_slack | at least 0 ns | 0.082 ns | fast Liberty, 5 % derate | routed logic | met | `flow` | |
+| route_violations | 0 | 0 (1077 cells, 102 flip-flops) | | routed logic | met | `flow` | |
+| ctov_stability | at least 60 deg | 103.6 / 104.6 / 102.1 deg | typical / slow / fast | transistors | met | `stability` | 60 s on average |
+| integrator_stability | at least 60 deg | 79.5 / 82.1 / 74.4 deg | typical / slow / fast | transistors | met | `stability` | |
+| compensator_stability | at least 60 deg | 103.6 / 104.6 / 102.8 deg | typical / slow / fast | transistors | met | `stability` | |
+| cmfb_stability | at least 45 deg | 71.0 / 72.3 / 69.0 deg | typical / slow / fast | transistors | met | `stability` | |
+| ctov_1a_stability (own) | at least 60 deg | 88.2 / 91.9 / 84.6 deg | typical / slow / fast | transistors | met | `stability` | |
+| integrator_1a_stability (own) | at least 60 deg | 88.3 / 93.0 / 85.1 deg | typical / slow / fast | transistors | met | `stability` | |
+| compensator_1a_stability (own) | at least 60 deg | 86.2 / 91.9 / 79.7 deg | typical / slow / fast | transistors | met | `stability` | |
+| startup | at most 40 us | 18.0 / 18.0 / 14.0 us | typical / slow / fast | transistors | met | `startup` | 39 s on average |
+| clock_loss (own) | at most 0.1 d0 | 0.0049 d0 | fast | transistors | met | `clock_loss` | 197 s |
+| odac_lsb (own) | 0.2375 to 0.2625 fF | 0.2510 fF (0.2742 at slow, 0.2269 at fast) | typical | transistors | met | `model` | |
+| comparator_offset (stretch) | sigma at most 10 mV | 1.73 mV | typical, 40 runs | transistors | met | `comparator` | 10 s on average |
+| odac_dmod_shift (stretch) | within +-20 aF | -0.025 to +0.200 aF | slow, 4 runs | transistors | met | `odac` | 132 s on average |
+| unity_settling (`ota_ctov`) | at most 0.1 % | 4.2e-9 / 3.7e-8 / 5.6e-9 % | typical / slow / fast | extracted | met | `ota_unity` | 15 s on average |
+| DRC and LVS of `ota_ctov` | clean, match | 0 errors, 44 devices and 15 ports match | | layout | met | `signoff/ota_ctov.toml` | |
+
+Four planted faults are judged: `ctov_tail_units` (C-to-V tail at a
+sixth of its current, row ctov_settling), `odac_unit_side` (the ODAC
+unit typed 0.45 um, row odac_lsb of the model bench; a run of the model
+bench at typical on a patched copy, started at 21:55 UTC, also read a
+suppression of 2.4 dB),
+`offset_sign` (the offset logic subtracts its update, row logic_bench)
+and, in `signoff/ota_ctov.toml`, `pair_wrong_drain` (two fingers of
+the input pair on the wrong drain, LVS). Run A caught all four.
 
 The whole-readout runs also print the largest proof-mass excursion after
 the warm-up (3.3 to 7.1 nm), the VCMI shift between cycles with DMOD low
-and high (0.013 to 0.080 mV) and the number of clock-loss guard trips (0).
-Compared with the loop model fed the same bits over cycles 4 to 33, they
-differ by at most 0.061 nm in mass position, 0.25 mV in C-to-V output,
-2.3 mV in integrator output and 2.7 mV in compensator output. The C-to-V
-gain is 1.69, 1.53 and 1.87 mV/fF at the typical, slow and fast corners.
-With the offset DAC at code 0 and the mass centred, the C-to-V offset is
--0.079 fF at typical (-0.075 and -0.081 fF at slow and fast in the
-`signoff sim` runs of 16:54 UTC), and four slow mismatch runs spread it
-from -0.24 to +0.39 fF.
+and high and the number of clock-loss guard trips (0). The model bench
+runs the loop model on the inputs of the same benches, with the code
+preset as they do, and gives the same mean error (0 FS at every corner)
+with a mass excursion of 4.3 / 3.8 / 8.0 nm at typical / slow / fast
+(transistors 3.3 / 4.4 / 3.4 nm) and 7.6 nm for `loop_typical`
+(transistors 7.1 nm). The model's C-to-V gain is 1.688 / 1.540 /
+1.860 mV/fF against 1.686 / 1.540 / 1.859 mV/fF from the transistors of
+the odac deck; its maximum stable input is at least 0.98 FS (63/64, the
+largest step tried) at every corner, and a 1 g step after convergence
+moves the code by 0.49 / 0.53 / 0.45 LSB. With the offset DAC at code 0
+and the mass centred, the C-to-V offset is -0.079 / -0.075 / -0.081 fF,
+and four slow mismatch runs spread it from -0.24 to +0.39 fF.
 
-The run used 8212 s of CPU (user and system) for `signoff/argkmod.toml`
-and 78 s for `signoff/ota_ctov.toml`, 138 core-minutes in all. The table
-below gives each bench's share against the budget of the plan, in the
-elapsed times that `make signoff` prints for each run, which run a little
-above the CPU time because eight runs shared the cores. Earlier runs
-of the same circuits with the same simulator options gave the same figures in more time: the CI run of 18:07
-UTC on commit 65a0c72 took 148 core-minutes, 84.7 of them in the loop
-runs, and the sign-off run of 16:15 UTC 168 and 100.5 (with `odac` then
-at a looser tolerance, design note 47). The cause of that spread was not
-examined.
+The run used 13,238 s of CPU (user and system) for `signoff/argkmod.toml`
+and 87 s for `signoff/ota_ctov.toml`, 222 core-minutes in all, against
+the 180 that the plan allows so that CI fits 120 minutes on a machine
+with 2 cores. The table below gives each bench's share against the
+budget of the plan, in the elapsed times that `make signoff` prints for
+each run, which run above the CPU time because the runs shared the
+cores.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
-| `loop`, `loop_typical` | 4 | 78.8 | 80 |
-| `ctov_settle` | 43 | 22.1 | 25 |
-| `power` | 1 | 12.6 | 15 |
-| `comparator` | 40 | 5.3 | 8 |
-| planted faults | 3 | 1.2 | 15 |
-| `noise`, `stability`, `startup`, `clock_loss`, `odac`, `ota_unity` | 16 | 17.7 | 15 |
-| model, flow | | not built | 20 |
+| `loop`, `loop_typical` | 4 | 95.0 | 80 |
+| `power` | 1 | 54.2 | 15 |
+| `ctov_settle` | 43 | 25.5 | 25 |
+| `model` | 3 | 10.0 | 12 |
+| `flow` | 1 | 9.9 | 8 |
+| `comparator` | 40 | 6.9 | 8 |
+| planted faults | 4 | 3.7 | 15 |
+| `noise`, `stability`, `startup`, `clock_loss`, `odac`, `logic`, `ota_unity` | 16 | 19.6 | 15 |
 
-The small benches take 17.7 core-minutes against their 15, half of it
-the five `odac` runs, and the loop runs, within their 80 in this run, took
-84.7 in the run before. Design notes 28 and 45 give what was tried, and the
-item stands in `signoff/pending`. The shares of the model, the flow and
-the faults of the next release are still unspent; 42 core-minutes remain
-for them.
+The power bench now simulates 102 flip-flops and 673 cells of logic on
+transistors over one cycle, in preset mode, and that run alone took 54
+minutes (design note 49). The loop runs took 1357 to 1400 s each against
+1151 to 1231 s in the CI run of 19:07 UTC before the offset loop, with
+the same number of time points; the larger logic in their XSPICE netlist
+and the load of the machine were not told apart. The overrun stands in
+`signoff/pending` as `cpu_budget`.
 
 ## 4 Use
 
