@@ -42,24 +42,9 @@ def log_failure(text):
 
 # ---------------------------------------------------------------- operating point
 def operating_point_failures(figures):
-    """Failed checks of the amplifiers' operating points; a missing figure fails."""
-    failures = []
-    for amplifier in AMPLIFIERS:
-        prefix = f"op_{amplifier}"
-        try:
-            tail = figures[f"{prefix}_tail_vsd_v"]
-            common = figures[f"{prefix}_cm_mv"]
-            difference = figures[f"{prefix}_dm_mv"]
-        except KeyError as error:
-            failures.append(f"{prefix}: no figure {error}")
-            continue
-        if not tail >= ne.TAIL_MIN_V:
-            failures.append(f"{prefix}: {tail:.3f} V across the tail, the pair is off")
-        if not abs(common) <= ne.CM_MAX_MV:
-            failures.append(f"{prefix}: output common mode {common:.1f} mV from vcm")
-        if not abs(difference) <= ne.DM_MAX_MV:
-            failures.append(f"{prefix}: output difference {difference:.1f} mV")
-    return failures
+    """Failed checks of the amplifiers' operating points in 1B; a missing figure fails."""
+    return [failure for amplifier in AMPLIFIERS
+            for failure in ne.amplifier_failures(figures, f"op_{amplifier}")]
 
 
 # ---------------------------------------------------------------- amplifier

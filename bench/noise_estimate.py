@@ -275,26 +275,29 @@ PHASES = ("1a", "1b")
 AMPLIFIERS = ("ctov", "integrator", "compensator")
 
 
-def operating_point_failures(figures):
-    """Failed checks of the printed operating points; a missing figure fails.
+def amplifier_failures(figures, prefix):
+    """Failed checks of one amplifier's printed operating point under
+    prefix; a missing figure fails.
 
     The tail node carries only the input pair, so a tail source with at least
     TAIL_MIN_V across it delivers its whole current through the pair."""
+    try:
+        tail = figures[f"{prefix}_tail_vsd_v"]
+        common = figures[f"{prefix}_cm_mv"]
+        difference = figures[f"{prefix}_dm_mv"]
+    except KeyError as error:
+        return [f"{prefix}: no figure {error}"]
     failures = []
-    for phase in PHASES:
-        for amplifier in AMPLIFIERS:
-            prefix = f"op_{phase}_{amplifier}"
-            try:
-                tail = figures[f"{prefix}_tail_vsd_v"]
-                common = figures[f"{prefix}_cm_mv"]
-                difference = figures[f"{prefix}_dm_mv"]
-            except KeyError as error:
-                failures.append(f"{prefix}: no figure {error}")
-                continue
-            if not tail >= TAIL_MIN_V:
-                failures.append(f"{prefix}: {tail:.3f} V across the tail, the pair is off")
-            if not abs(common) <= CM_MAX_MV:
-                failures.append(f"{prefix}: output common mode {common:.1f} mV from vcm")
-            if not abs(difference) <= DM_MAX_MV:
-                failures.append(f"{prefix}: output difference {difference:.1f} mV")
+    if not tail >= TAIL_MIN_V:
+        failures.append(f"{prefix}: {tail:.3f} V across the tail, the pair is off")
+    if not abs(common) <= CM_MAX_MV:
+        failures.append(f"{prefix}: output common mode {common:.1f} mV from vcm")
+    if not abs(difference) <= DM_MAX_MV:
+        failures.append(f"{prefix}: output difference {difference:.1f} mV")
     return failures
+
+
+def operating_point_failures(figures):
+    """Failed checks of the printed operating points of both phases."""
+    return [failure for phase in PHASES for amplifier in AMPLIFIERS
+            for failure in amplifier_failures(figures, f"op_{phase}_{amplifier}")]
