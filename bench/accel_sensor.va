@@ -17,10 +17,12 @@ module accel_sensor(mass, senp, senn);
     parameter real k     = 0.781;     // spring constant
     parameter real q     = 1.0;       // quality factor
     parameter real accel = 0.0;       // input acceleration in g, positive toward SENP
+    parameter real t_input = 0.0;     // input starts at this time; above 0 the mass rests centred at DC
+    parameter real t_ramp  = 0.0;     // and rises over this time to accel
     parameter real stop  = 0.9;       // end stop, share of the gap
     parameter real kstop = 1.0e3;     // end-stop stiffness against k
 
-    real x, gap_p, gap_n, cap_p, cap_n, v_p, v_n, f_net, damping;
+    real x, gap_p, gap_n, cap_p, cap_n, v_p, v_n, f_net, damping, applied;
 
     analog begin
         // geometry
@@ -48,7 +50,11 @@ module accel_sensor(mass, senp, senn);
             f_net = f_net - kstop * k * (x + stop * d0);
 
         // motion
+        if (t_ramp > 0.0)
+            applied = accel * min(max(($abstime - t_input) / t_ramp, 0.0), 1.0);
+        else
+            applied = ($abstime >= t_input) ? accel : 0.0;
         I(xpos) <+ 1.0e-6 * ddt(V(xpos)) - V(vel);
-        I(vel)  <+ 1.0e-3 * ddt(V(vel)) - (accel * 9.80665 + f_net / m);
+        I(vel)  <+ 1.0e-3 * ddt(V(vel)) - (applied * 9.80665 + f_net / m);
     end
 endmodule

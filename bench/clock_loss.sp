@@ -10,6 +10,8 @@
 * The clock enable changes 90 ns into a tick, while the clock is low.
 .param accel  = 0
 .param cmis   = 0
+.param t_input = 0
+.param t_ramp  = 0
 .param code   = 0
 .param trst   = 1.03u
 .param tmoden = 0

@@ -4,6 +4,7 @@
 
 import os
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -13,8 +14,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import loop  # noqa: E402
 import measure  # noqa: E402
 
-NAMES = ["bs", "stb", "dmod", "s1b", "vcmi", "xpos", "lost", "q1", "cp", "cn", "vip", "vin", "kp", "kn"]
-LOG = ["accel_fs", "cmis_ff", "code", "cap_carea", "warmup", "counted", "Accepted timepoints"]
+NAMES = ["bs", "stb", "dmod", "s1b", "vcmi", "xpos", "lost", "q1", "cp", "cn", "vip", "vin", "kp", "kn",
+         "senp_e", "senn_e", "mass_e"]
+LOG = ["accel_fs", "cmis_ff", "code", "cap_carea", "warmup", "counted", "input_start", "input_full", "vref_v",
+       "Accepted timepoints"]
+
+# full scale at an exact feedback impulse
+FULL_SCALE_G = 8.0
+
+# the bit of a cycle is read this long after the end of its sense phase
+BIT_AFTER_SENSE = 60e-9
 
 # the loop is read this long before the strobe line crosses vdd/2 at the
 # comparator, ahead of the kick of the latch
@@ -48,18 +57,31 @@ def strobe_states(time, wave, vdd):
     return edges, states
 
 
-def model_differences(states, bits, accel_fs, cmis, code, vdd, area, skipped=SKIPPED, compared=COMPARED):
+def model_readout(vdd, area, impulse):
+    """Readout of the loop model at a MIM density that delivers the given
+    feedback impulse."""
+    readout = loop.netlist_readout(vdd, area)
+    return replace(readout, feedback_hold=loop.hold_for_impulse(loop.Sensor(), readout, impulse))
+
+
+def model_inputs(log, cycles):
+    """Input of each cycle in g, as the deck ramps it."""
+    return [8 * loop.ramp(n, log["accel_fs"], log["input_start"], log["input_full"]) for n in range(cycles)]
+
+
+def model_differences(states, bits, log, vdd, impulse, skipped=SKIPPED, compared=COMPARED):
     """Largest differences between the loop and the model, cycle by cycle.
 
-    The model starts from the static deflection of reset and takes DMOD and
-    the bits of the transistor loop, so that it follows the same path."""
+    The model starts with the mass centred and ramps the input as the
+    benches do, delivers the feedback impulse of the transistor loop, and
+    takes DMOD and the bits of that loop, so that it follows the same
+    path."""
     cycles = skipped + compared
     if len(bits) < cycles:
         raise measure.MeasureError(f"only {len(bits)} cycles to compare, {cycles} needed")
-    sensor = loop.Sensor()
-    start = loop.State(x=sensor.m * accel_fs * 8 * loop.G0 / sensor.k)
-    _, trace, _ = loop.run(accel_fs * 8, cycles, sensor=sensor, readout=loop.netlist_readout(vdd, area),
-                           cmis=cmis, odac_code=code, dmod=states["dmod"][:cycles], state=start,
+    _, trace, _ = loop.run(model_inputs(log, cycles), cycles, readout=model_readout(vdd, log["cap_carea"], impulse),
+                           cmis=log["cmis_ff"] * 1e-15, odac_code=int(log["code"]),
+                           dmod=states["dmod"][:cycles], state=loop.State(),
                            bits=bits[:cycles])
     worst = {}
     for column, name, scale in [(0, "x", 1e9), (1, "vc", 1e3), (2, "vi", 1e3), (3, "vp", 1e3)]:
@@ -75,14 +97,23 @@ def figures(folder, vdd):
     warmup, counted = int(log["warmup"]), int(log["counted"])
 
     bits, bit_edges = measure.bitstream(time, wave["bs"], wave["stb"], vdd)
-    mean = measure.mean_fs(measure.window(bits, warmup, counted))
+
+    # every window after the start-up, which ends with the first reversal
+    # once the input is whole, and not before the warm-up
+    full = int(log["input_full"])
+    reversal = full + measure.first_reversal(bits[full:], log["accel_fs"])
+    first = max(warmup, reversal + 1)
+    errors = measure.window_errors(bits, log["accel_fs"], first, counted)
+    mean = measure.mean_fs(measure.window(bits, first, counted))
+
+    # feedback impulse of each cycle after the warm-up
+    impulse = measure.cycle_impulses(time, wave, vdd, log["vref_v"], bit_edges[first], BIT_AFTER_SENSE)
 
     # decisions against the comparator input at each strobe
     strobes, states = strobe_states(time, wave, vdd)
     decided = measure.bits_after(strobes, bit_edges, bits)
     wrong = measure.wrong_decisions(states["vp"], decided, LEAST_INPUT)
-    model = model_differences(states, decided, log["accel_fs"], log["cmis_ff"] * 1e-15, int(log["code"]),
-                              vdd, log["cap_carea"])
+    model = model_differences(states, decided, log, vdd, float(np.mean(impulse)))
 
     # VCMI at the end of 1A, in cycles with DMOD low and high
     sense = measure.rising_edges(time, wave["s1b"], vdd / 2)
@@ -93,14 +124,21 @@ def figures(folder, vdd):
     if low.size == 0 or high.size == 0:
         raise measure.MeasureError("the run has no cycle with DMOD low or none with DMOD high")
 
-    if len(strobes) <= warmup:
-        raise measure.MeasureError(f"only {len(strobes)} strobes, the warm-up is {warmup}")
-    settled = time >= strobes[warmup]
+    if len(strobes) <= first:
+        raise measure.MeasureError(f"only {len(strobes)} strobes, the start-up lasts {first}")
+    settled = time >= strobes[first]
 
     return {
         "input_fs": log["accel_fs"],
         "bs_mean_fs": mean,
         "mean_error_fs": abs(mean - log["accel_fs"]),
+        "window_error_fs": float(np.max(errors)),
+        "windows": len(errors),
+        "first_reversal": reversal,
+        "first_window": first,
+        "impulse_ratio": float(np.mean(impulse)),
+        "impulse_spread": float(np.ptp(impulse)),
+        "full_scale_g": FULL_SCALE_G * float(np.mean(impulse)),
         "wrong_decisions": wrong,
         "vcmi_dmod_mv": 1e3 * abs(np.mean(high) - np.mean(low)),
         "mass_max_nm": float(np.max(np.abs(wave["xpos"][settled]))),

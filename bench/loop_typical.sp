@@ -7,6 +7,7 @@
 * stimulus
 .param accel_fs = 0.25
 .param cmis     = 7.5f
+.param windows  = 1
 
 .include loop_core.sp
 .end

@@ -90,6 +90,11 @@ def rising_edges(time, signal, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def falling_edges(time, signal, threshold):
+    """Times at which signal crosses threshold downward, linearly interpolated."""
+    return rising_edges(time, -np.asarray(signal), -threshold)
+
+
 def sample(time, signal, at):
     """Signal at the given times, linearly interpolated."""
     at = np.asarray(at, dtype=float)
@@ -119,6 +124,76 @@ def window(bits, skip, count):
     if len(bits) < skip + count:
         raise MeasureError(f"only {len(bits)} bits, {skip + count} needed")
     return np.asarray(bits)[skip:skip + count]
+
+
+def first_reversal(bits, input_fs):
+    """Index of the first bit of the sign opposite to the input's: a one
+    for a negative input, a zero for any other. Until it comes, the loop
+    has not yet pulled the mass back."""
+    bits = np.asarray(bits)
+    if not np.all(np.isin(bits, (0, 1))):
+        raise MeasureError("a bit is neither 0 nor 1")
+    minority = 1 if input_fs < 0 else 0
+    found = np.nonzero(bits == minority)[0]
+    if found.size == 0:
+        raise MeasureError("the bitstream never reverses")
+    return int(found[0])
+
+
+def window_errors(bits, input_fs, skip, count):
+    """Error against input_fs of the mean of every count-bit window that
+    starts at or after bit skip, one a bit, in units of full scale."""
+    bits = np.asarray(bits)
+    if not np.all(np.isin(bits, (0, 1))):
+        raise MeasureError("a bit is neither 0 nor 1")
+    if count < 1 or len(bits) < skip + count:
+        raise MeasureError(f"only {len(bits)} bits, {skip + count} needed")
+    sums = np.convolve(2 * bits[skip:] - 1, np.ones(count, dtype=int), mode="valid")
+    return np.abs(sums / count - input_fs)
+
+
+# ---------------------------------------------------------------- feedback
+def feedback_impulse(time, gap_p, gap_n, starts, pulls_senn, vref, length=4e-6, phase=1e-6):
+    """Feedback impulse of each cycle against VREF^2 over one phase.
+
+    gap_p and gap_n are the voltages across the two gaps of the element,
+    electrode less mass. Each cycle is integrated from its start (the end
+    of the sense phase) over length, so the discharge after the feedback
+    phase counts too. The other phases drive both gaps alike and cancel in
+    gap_p^2 - gap_n^2. A pull on SENN counts positive where pulls_senn is
+    set, a pull on SENP elsewhere, so a correct impulse reads near 1."""
+    starts = np.asarray(starts, dtype=float)
+    pulls_senn = np.asarray(pulls_senn, dtype=bool)
+    if starts.shape != pulls_senn.shape or starts.size == 0:
+        raise MeasureError(f"{starts.size} cycle starts against {pulls_senn.size} pulls")
+    if not vref > 0 or not length > 0 or not phase > 0:
+        raise MeasureError("VREF, the length and the phase must be positive")
+    if starts.min() < time[0] or starts.max() + length > time[-1]:
+        raise MeasureError("a cycle lies outside the waveform")
+    difference = gap_p ** 2 - gap_n ** 2
+    ratios = []
+    for start, senn in zip(starts, pulls_senn):
+        inside = (time > start) & (time < start + length)
+        t = np.concatenate([[start], time[inside], [start + length]])
+        v = np.concatenate([[np.interp(start, time, difference)], difference[inside],
+                            [np.interp(start + length, time, difference)]])
+        impulse = float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+        ratios.append((-impulse if senn else impulse) / (vref ** 2 * phase))
+    return np.asarray(ratios)
+
+
+def cycle_impulses(time, wave, vdd, vref, after, bit_after_sense=60e-9, cycle=4e-6):
+    """Feedback impulse of every whole cycle whose sense phase ends at or
+    after after. wave holds the sense line s1b, the bit bs, read
+    bit_after_sense after the end of the sense phase, and the element
+    nodes senp_e, senn_e and mass_e."""
+    ends = falling_edges(time, wave["s1b"], vdd / 2)
+    ends = ends[(ends >= after) & (ends + cycle <= time[-1])]
+    if ends.size == 0:
+        raise MeasureError("no whole cycle to read the feedback impulse from")
+    pulls_senn = sample(time, wave["bs"], ends + bit_after_sense) > vdd / 2
+    return feedback_impulse(time, wave["senp_e"] - wave["mass_e"], wave["senn_e"] - wave["mass_e"],
+                            ends, pulls_senn, vref, length=cycle)
 
 
 # ---------------------------------------------------------------- comparator

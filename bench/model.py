@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import blocks  # noqa: E402
 import corner  # noqa: E402
+import impulse_post  # noqa: E402
 import measure  # noqa: E402
 import noise_estimate as ne  # noqa: E402
 import noise_post  # noqa: E402
@@ -27,7 +28,7 @@ SETTINGS = ("set ng_nomodcheck", "set norefvalue", "set numdgt=10")
 
 NOISE_TERMS = ("held", "sense", "int_held", "int_sense", "cin")
 
-REQUIRED = (["ota_gain_db", "ota_cin_ff", "ctov_tau_ns", "mim_density", "mim_edge_af_um"]
+REQUIRED = (["ota_gain_db", "ota_cin_ff", "ctov_tau_ns", "mim_density", "mim_edge_af_um", "impulse_ratio"]
             + list(ODAC.values()) + [f"noise_{term}_arthz" for term in NOISE_TERMS])
 
 
@@ -63,6 +64,7 @@ DECKS = [
     ("ota_sense", lambda place, vdd: blocks.ota_figures(place)),
     ("mim", lambda place, vdd: blocks.mim_figures(place)),
     ("odac", odac),
+    ("impulse", impulse_post.figures),
     ("noise", noise),
 ]
 

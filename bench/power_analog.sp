@@ -6,6 +6,8 @@
 * over the last four whole cycles, from one rising strobe edge to another.
 .param accel  = 2
 .param cmis   = 7.5f
+.param t_input = 0
+.param t_ramp  = 0
 .param code   = 30
 .param trst   = 1.03u
 .param tmoden = 0

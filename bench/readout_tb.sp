@@ -2,9 +2,9 @@
 * readout_tb.sp  whole readout with sensor, logic and its bridges
 * ======================================================================
 
-* The including deck sets accel, cmis, code, trst and tmoden, and drives
-* d_clken, which gates the 8 MHz clock. With d_clken rising at 124 ns the
-* clock rises every 125 ns from 187.5 ns.
+* The including deck sets accel, cmis, t_input, t_ramp, code, trst and
+* tmoden, and drives d_clken, which gates the 8 MHz clock. With d_clken
+* rising at 124 ns the clock rises every 125 ns from 187.5 ns.
 .include ../cir/sc_values.sp
 .include ../cir/mux.sp
 .include ../cir/ctov.sp
@@ -20,7 +20,7 @@ rref  vrsrc vref 10
 iib   vdd ibias 5u
 
 * ---------------------------------------------------------------- sensor
-xsens mass senp senn sensor accel={accel} cmis={cmis}
+xsens mass senp senn sensor accel={accel} cmis={cmis} t_input={t_input} t_ramp={t_ramp}
 
 * ---------------------------------------------------------------- readout
 * The SR latch of the comparator is bistable, and an operating point left

@@ -50,13 +50,13 @@ def loop_plot(spec, out):
     decided = measure.bits_after(strobes, bit_edges, bits)
     cycles = len(decided)
 
-    # the model fed the same bits and DMOD, from the static deflection
-    sensor = loop.Sensor()
-    start = loop.State(x=sensor.m * log["accel_fs"] * 8 * loop.G0 / sensor.k)
-    _, trace, _ = loop.run(log["accel_fs"] * 8, cycles, sensor=sensor,
-                           readout=loop.netlist_readout(vdd, log["cap_carea"]), cmis=log["cmis_ff"] * 1e-15,
-                           odac_code=int(log["code"]), dmod=states["dmod"][:cycles], state=start,
-                           bits=decided)
+    # the model fed the same bits, DMOD and input ramp from the centred
+    # mass, with the feedback impulse of the run
+    impulse = measure.cycle_impulses(time, wave, vdd, log["vref_v"], bit_edges[int(log["warmup"])])
+    _, trace, _ = loop.run(loop_post.model_inputs(log, cycles), cycles,
+                           readout=loop_post.model_readout(vdd, log["cap_carea"], float(np.mean(impulse))),
+                           cmis=log["cmis_ff"] * 1e-15, odac_code=int(log["code"]), dmod=states["dmod"][:cycles],
+                           state=loop.State(), bits=decided)
 
     origin = strobes[0]
     shown = (time >= origin) & (time <= strobes[cycles - 1])

@@ -24,8 +24,10 @@ STEP_WINDOWS   = 4         # windows after the step in which the code's move is 
 SENSE_TO_STROBE = 0.875e-6 # from the mass step to the comparator strobe
 SEED           = 1
 
-# whole-readout benches: (name, input in FS, mismatch) and their timing
-LOOP_CASES     = {"loop": -0.1875, "loop_typical": 0.25}
+# whole-readout benches: input in FS, windows after the first, and their timing
+LOOP_CASES     = {"loop": -0.9, "loop_typical": 0.25}
+LOOP_WINDOWS   = {"loop": 21, "loop_typical": 1}
+LOOP_RAMP      = (4, 12)   # cycles in which the input starts and is whole
 LOOP_MOD_START = 8         # cycle in which MOD_EN has risen
 LOOP_WARMUP    = 24
 LOOP_COUNTED   = 128
@@ -79,6 +81,7 @@ def corner_model(parameters, vdd):
                        c_hold=loop.mim(drawn["ch1"], area),
                        tau=parameters["ctov_tau_ns"] * 1e-9)
     readout = replace(readout, ctov_scale=scale)
+    readout = replace(readout, feedback_hold=loop.hold_for_impulse(sensor, readout, parameters["impulse_ratio"]))
     offsets = phase_loop.Offsets(lsb_positive=parameters["lsb_n_ff"] * 1e-15,
                                  lsb_negative=parameters["lsb_p_ff"] * 1e-15,
                                  ctov=parameters["offset_ff"] * 1e-15,
@@ -126,22 +129,46 @@ def step_move(sensor, readout, offsets, converged):
     return float(np.max(np.abs(accumulators[1] - accumulators[0]))) / 256
 
 
-def loop_case(sensor, readout, offsets, accel_fs, cmis):
-    """Bitstream mean error and mass excursion of the model for a
-    whole-readout bench: preset code, MOD_EN from LOOP_MOD_START."""
+def window_errors(bits, accel_fs, count=LOOP_COUNTED):
+    """Error of the mean of every count-bit window against the input, one a bit."""
+    sums = np.convolve(2 * np.asarray(bits) - 1, np.ones(count, dtype=int), mode="valid")
+    return np.abs(sums / count - accel_fs)
+
+
+def loop_case(sensor, readout, offsets, accel_fs, cmis, windows=0):
+    """Bitstream errors and mass excursion of the model for a whole-readout
+    bench: mass centred, input rising over LOOP_RAMP, preset code, MOD_EN
+    from LOOP_MOD_START, and windows more cycles than the warm-up and one
+    window. As the bench does, every 128-cycle window is judged that starts
+    after the first reversal once the input is whole, and not before the
+    warm-up."""
     code = int(math.floor(cmis / (offsets.lsb_positive if cmis > 0 else offsets.lsb_negative) + 0.5))
-    start = loop.State(x=sensor.m * accel_fs * 8 * loop.G0 / sensor.k)
-    first, state, _ = phase_loop.simulate(LOOP_MOD_START, accel_g=8 * accel_fs, sensor=sensor, readout=readout,
-                                          offsets=offsets, cmis=cmis, code=code, mod_enable=False,
-                                          state=start, seed=SEED)
-    rest = LOOP_WARMUP + LOOP_COUNTED - LOOP_MOD_START
-    second, _, _ = phase_loop.simulate(rest, accel_g=8 * accel_fs, sensor=sensor, readout=readout,
+    records, state = [], None
+    for cycle in range(LOOP_RAMP[1]):
+        record, state, _ = phase_loop.simulate(1, accel_g=8 * loop.ramp(cycle, accel_fs, *LOOP_RAMP), sensor=sensor,
+                                               readout=readout, offsets=offsets, cmis=cmis, code=code,
+                                               mod_enable=cycle >= LOOP_MOD_START, state=state,
+                                               start_cycle=cycle, seed=SEED + cycle)
+        records.append(record)
+    rest = LOOP_WARMUP + LOOP_COUNTED + windows - LOOP_RAMP[1]
+    record, _, _ = phase_loop.simulate(rest, accel_g=8 * accel_fs, sensor=sensor, readout=readout,
                                        offsets=offsets, cmis=cmis, code=code, state=state,
-                                       start_cycle=LOOP_MOD_START, seed=SEED + 1)
-    bits = np.concatenate([first.bits, second.bits])[LOOP_WARMUP:]
-    peak = np.concatenate([first.peak, second.peak])[LOOP_WARMUP:]
+                                       start_cycle=LOOP_RAMP[1], seed=SEED)
+    records.append(record)
+    bits = np.concatenate([r.bits for r in records])
+    minority = np.nonzero(bits[LOOP_RAMP[1]:] == (1 if accel_fs < 0 else 0))[0]
+    if minority.size == 0:
+        raise ValueError("the bitstream never reverses once the input is whole")
+    reversal = LOOP_RAMP[1] + int(minority[0])
+    first = max(LOOP_WARMUP, reversal + 1)
+    errors = window_errors(bits[first:], accel_fs)
+    if errors.size == 0:
+        raise ValueError(f"the start-up lasts {first} cycles and leaves no window")
+    peak = np.concatenate([r.peak for r in records])[first:]
     return {
-        "mean_error_fs": abs(loop.mean_fs(bits) - accel_fs),
+        "mean_error_fs": float(errors[0]),
+        "window_error_fs": float(np.max(errors)),
+        "windows": int(errors.size),
         "mass_max_nm": float(np.max(peak)) * 1e9,
         "code": code,
     }
@@ -192,14 +219,15 @@ def figures(parameters, vdd, record_path=None):
         "ctov_gain_error_pct": abs(model_gain / transistor_gain - 1) * 100,
         "ctov_gain_error_signed_pct": (model_gain / transistor_gain - 1) * 100,
         "ctov_scale": readout.ctov_scale,
+        "feedback_hold_ns": readout.feedback_hold * 1e9,
         "step_code_move_lsb": step_move(sensor, readout, offsets, converged),
         "msa_fs": msa(sensor, readout, offsets),
     })
     mismatch = -MISMATCH if vdd < 1.1 else MISMATCH
-    cases = {"loop": (LOOP_CASES["loop"], mismatch)}
+    cases = {"loop": mismatch}
     if abs(vdd - 1.2) < 1e-6:
-        cases["loop_typical"] = (LOOP_CASES["loop_typical"], MISMATCH)
-    for name, (accel_fs, cmis) in cases.items():
-        for key, value in loop_case(sensor, readout, offsets, accel_fs, cmis).items():
+        cases["loop_typical"] = MISMATCH
+    for name, cmis in cases.items():
+        for key, value in loop_case(sensor, readout, offsets, LOOP_CASES[name], cmis, LOOP_WINDOWS[name]).items():
             result[f"{name}_{key}"] = value
     return result

@@ -4,6 +4,7 @@
 """Sensor mechanics, C-to-V, integrator, compensator and one-bit quantizer,
 stepped tick by tick over the 32-tick cycle of the readout."""
 
+import functools
 import math
 from dataclasses import dataclass, replace
 
@@ -53,6 +54,11 @@ class Readout:
     odac_scale: float = 1.01     # ODAC step against VREF/16, with its switch feedthrough
     mod_enable: bool = True
     startup_cycles: int = 1      # cycles after reset whose C-to-V output is lost
+    feedback_hold: float = 0.0   # electrode ground lines rise this late (s); negative cuts phase 2 short
+
+    def __post_init__(self):
+        if not abs(self.feedback_hold) < TICK:
+            raise ValueError(f"feedback hold {self.feedback_hold * 1e9:.4g} ns is not within one tick")
 
     @property
     def vcmi(self):
@@ -155,6 +161,45 @@ def lagged_rms(old, new, tau, duration):
     return np.sqrt(max(new * new + 2 * new * step * ratio + step * step * ratio / 2, 0.0))
 
 
+@functools.lru_cache(maxsize=None)
+def lag_terms(tau, duration):
+    decay = math.exp(-duration / tau)
+    return decay, tau / duration * (1 - decay), tau / (2 * duration) * (1 - decay * decay)
+
+
+def mean_square(old, new, tau, duration):
+    """Mean of v^2 over a stretch where v settles from old to new with tau,
+    and the value of v at its end."""
+    if tau <= 0:
+        return new * new, new
+    step = old - new
+    decay, linear, square = lag_terms(tau, duration)
+    return new * new + 2 * new * step * linear + step * step * square, new + step * decay
+
+
+def tick_parts(sensor, readout, tick, bs, dmod):
+    """(seconds, mass, SENP, SENN) of each part of a tick with constant voltages.
+
+    The ground lines of the electrodes rise feedback_hold late, so an
+    electrode grounded at the start of tick 16, 24 or 31 keeps its voltage
+    that long into the tick. A negative hold grounds VREF and VDD that much
+    before the end of ticks 23 and 30. The side left unpulled at tick 16 is
+    known only from the strobe, so it is never grounded early."""
+    hold = readout.feedback_hold
+    now = tick_voltages(sensor, readout, tick, bs, dmod)
+    if hold > 0 and tick in (16, 24, 31):
+        before = tick_voltages(sensor, readout, tick - 1, bs, dmod)
+        held = (now[0],) + tuple(old if new == 0.0 else new for old, new in zip(before[1:], now[1:]))
+        if held != now:
+            return (hold, *held), (TICK - hold, *now)
+    if hold < 0 and tick in (23, 30):
+        after = tick_voltages(sensor, readout, tick + 1, bs, dmod)
+        cut = (now[0],) + tuple(0.0 if late == 0.0 else new for new, late in zip(now[1:], after[1:]))
+        if cut != now:
+            return (TICK + hold, *now), (-hold, *cut)
+    return ((TICK, *now),)
+
+
 def advance(sensor, state, accel_g, vp, vn, duration, steps=2):
     """Runge-Kutta integration of the proof mass over one tick, with the
     element voltages (electrode less mass) held at vp and vn."""
@@ -176,10 +221,61 @@ def advance(sensor, state, accel_g, vp, vn, duration, steps=2):
     state.x, state.v = x, v
 
 
+# ---------------------------------------------------------------- feedback impulse
+def impulse_ratio(sensor, readout):
+    """Feedback impulse of one cycle with the mass centred, in units of
+    VREF^2 over the 1 us phase, with the lag of the phase model.
+
+    Both electrodes start phase 2 at the 1B level. The pulled one rises to
+    VREF and is grounded feedback_hold after tick 24, then discharges over
+    3R until 3K drives both alike. The other keeps the 1B level for the
+    hold, when positive, and then falls to 0."""
+    hold, tau = readout.feedback_hold, sensor.tau
+    level = readout.vcmi - cm_drop(sensor, readout)
+    phase = 8 * TICK
+    stretches = ((max(hold, 0.0), readout.vref, level),
+                 (phase + min(hold, 0.0), readout.vref, 0.0),
+                 (2 * TICK - hold, 0.0, 0.0))
+
+    impulse, pulled, other = 0.0, level, level
+    for duration, pulled_target, other_target in stretches:
+        if duration <= 0:
+            continue
+        square_pulled, pulled = mean_square(pulled, pulled_target, tau, duration)
+        square_other, other = mean_square(other, other_target, tau, duration)
+        impulse += (square_pulled - square_other) * duration
+    return impulse / (readout.vref ** 2 * phase)
+
+
+def hold_for_impulse(sensor, readout, ratio):
+    """The feedback_hold at which impulse_ratio is ratio.
+
+    The ratio is affine in the hold on either side of 0, where the side
+    left unpulled stops floating, so the line is taken on the side of the
+    ratio asked for."""
+    if not (math.isfinite(ratio) and 0.9 <= ratio <= 1.1):
+        raise ValueError(f"impulse ratio {ratio} is not within 0.9 to 1.1")
+    base = impulse_ratio(sensor, replace(readout, feedback_hold=0.0))
+    probe = 10e-9 if ratio >= base else -10e-9
+    slope = (impulse_ratio(sensor, replace(readout, feedback_hold=probe)) - base) / probe
+    hold = (ratio - base) / slope
+    reached = impulse_ratio(sensor, replace(readout, feedback_hold=hold))
+    if abs(reached - ratio) > 1e-9:
+        raise ValueError(f"a hold of {hold * 1e9:.4g} ns gives an impulse ratio of {reached:.6f}, not {ratio:.6f}")
+    return hold
+
+
 # ---------------------------------------------------------------- loop
+def ramp(cycle, value, start, full):
+    """Mean over a cycle of an input that rises in a straight line from the
+    start of cycle start to value at the start of cycle full."""
+    return value * min(max((cycle + 0.5 - start) / (full - start), 0.0), 1.0)
+
+
 def run(accel_g, cycles, sensor=Sensor(), readout=Readout(), cmis=0.0, odac_code=0,
         dmod=None, state=None, bits=None):
-    """Bitstream (0/1) and per-cycle states for a constant input.
+    """Bitstream (0/1) and per-cycle states for an input in g, constant or
+    one value a cycle.
 
     cmis is the bondwire coupling from the mass pad to SENP (negative: to SENN).
     A positive odac_code adds units on the SENN side and so cancels a positive
@@ -191,11 +287,13 @@ def run(accel_g, cycles, sensor=Sensor(), readout=Readout(), cmis=0.0, odac_code
         dmod = np.ones(cycles, dtype=bool) if readout.mod_enable else np.zeros(cycles, dtype=bool)
     if bits is not None and len(bits) < cycles:
         raise ValueError(f"{len(bits)} bits for {cycles} cycles")
+    inputs = np.broadcast_to(np.asarray(accel_g, dtype=float), (cycles,))
     fixed = cmis - odac_code * odac_lsb(sensor, readout)
     decided = np.zeros(cycles, dtype=int)
     trace = np.zeros((cycles, 4))
     last = (0.0, 0.0)
     for n in range(cycles):
+        accel_g = inputs[n]
         for tick in range(TICKS):
             if tick == 8:
                 cap_p, cap_n = capacitances(sensor, state.x)
@@ -212,11 +310,22 @@ def run(accel_g, cycles, sensor=Sensor(), readout=Readout(), cmis=0.0, odac_code
                 state.vc, state.vi = vc, vi
                 state.bs = decided[n] if bits is None else int(bits[n])
                 trace[n] = (state.x, vc, vi, vp)
-            mass_v, p_v, n_v = tick_voltages(sensor, readout, tick, state.bs, dmod[n])
-            across = (p_v - mass_v, n_v - mass_v)
-            advance(sensor, state, accel_g, lagged_rms(last[0], across[0], sensor.tau, TICK),
-                    lagged_rms(last[1], across[1], sensor.tau, TICK), TICK)
-            last = across
+            parts = tick_parts(sensor, readout, tick, state.bs, dmod[n])
+            if len(parts) == 1:
+                _, mass_v, p_v, n_v = parts[0]
+                across = (p_v - mass_v, n_v - mass_v)
+                advance(sensor, state, accel_g, lagged_rms(last[0], across[0], sensor.tau, TICK),
+                        lagged_rms(last[1], across[1], sensor.tau, TICK), TICK)
+                last = across
+                continue
+
+            # parts of a few ns do not settle, so their lag is followed exactly
+            for duration, mass_v, p_v, n_v in parts:
+                square_p, end_p = mean_square(last[0], p_v - mass_v, sensor.tau, duration)
+                square_n, end_n = mean_square(last[1], n_v - mass_v, sensor.tau, duration)
+                advance(sensor, state, accel_g, math.sqrt(max(square_p, 0.0)), math.sqrt(max(square_n, 0.0)),
+                        duration)
+                last = (end_p, end_n)
     return decided, trace, state
 
 

@@ -7,13 +7,13 @@ position at the start of the phase, so that the hundreds of modulation
 periods of the offset loop take seconds."""
 
 import cmath
-import functools
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
 import loop
+from loop import mean_square
 from offset import OffsetLoop
 
 CYCLE = loop.TICKS * loop.TICK
@@ -42,28 +42,22 @@ class Offsets:
 
 
 # ---------------------------------------------------------------- phases
-def phase_plan(bs, dmod):
-    """(first tick, ticks) of each stretch of constant sensor voltages, in
-    the order of the cycle; 1B is cut at the strobe."""
+def phase_plan(dmod, hold=0.0):
+    """(phase, seconds) of each stretch of constant sensor voltages, in the
+    order of the cycle; 1B is cut at the strobe (1Q).
+
+    The electrode ground lines rise hold late, so VREF and VDD last hold
+    longer and the following stretch at 0 is that much shorter. The side
+    left unpulled keeps its 1B level for the hold (2H). A negative hold cuts
+    phase 2 and 3K short and never reaches 2H."""
+    tick = loop.TICK
+    sense = (("1A", 8 * tick), ("1B", 7 * tick), ("1Q", tick))
+    feedback = (("2H", max(hold, 0.0)), ("2", 8 * tick + min(hold, 0.0)))
     if dmod:
-        return ((0, 8), (8, 7), (15, 1), (16, 8), (24, 2), (26, 5), (31, 1))
-    return ((0, 8), (8, 7), (15, 1), (16, 8), (24, 8))
-
-
-@functools.lru_cache(maxsize=None)
-def lag_terms(tau, duration):
-    decay = math.exp(-duration / tau)
-    return decay, tau / duration * (1 - decay), tau / (2 * duration) * (1 - decay * decay)
-
-
-def mean_square(old, new, tau, duration):
-    """Mean of v^2 over a stretch where v settles from old to new with tau,
-    and the value of v at its end."""
-    if tau <= 0:
-        return new * new, new
-    step = old - new
-    decay, linear, square = lag_terms(tau, duration)
-    return new * new + 2 * new * step * linear + step * step * square, new + step * decay
+        rest = (("3R", 2 * tick - hold), ("3K", 5 * tick + hold), ("3Z", tick - hold))
+    else:
+        rest = (("3R", 8 * tick - hold),)
+    return tuple(stretch for stretch in sense + feedback + rest if stretch[1] > 0)
 
 
 def damping(sensor, duration):
@@ -130,15 +124,15 @@ def simulate(cycles, accel_g=0.0, sensor=loop.Sensor(), readout=loop.Readout(), 
     tau = sensor.tau
     ci2_cf2 = readout.ci2 / readout.cf2
     vcmi, drop = readout.vcmi, loop.cm_drop(sensor, readout)
-    level = {  # element voltages, electrode less mass, of each stretch
-        0: (vcmi - readout.vref, vcmi - readout.vref),
-        8: (vcmi - drop, vcmi - drop),
-        15: (vcmi - drop, vcmi - drop),
-        24: (0.0, 0.0), 26: (readout.vdd, readout.vdd), 31: (0.0, 0.0),
-    }
+    low = vcmi - drop
+    alike = {"1A": vcmi - readout.vref, "1B": low, "1Q": low, "3R": 0.0, "3K": readout.vdd, "3Z": 0.0}
+    levels = {phase: ((value, value),) * 2 for phase, value in alike.items()}  # electrode less mass
+    levels["2H"] = ((readout.vref, low), (low, readout.vref))                  # for a zero and a one
+    levels["2"] = ((readout.vref, 0.0), (0.0, readout.vref))
+    plans = {dmod: phase_plan(dmod, readout.feedback_hold) for dmod in (False, True)}
     record = Record(*(np.zeros(cycles, dtype=int) for _ in range(6)), *(np.zeros(cycles) for _ in range(3)))
     last_p, last_n = getattr(state, "last", (0.0, 0.0))
-    decays = {ticks: damping(sensor, ticks * loop.TICK) for ticks in (1, 2, 5, 7, 8)}
+    decays = {duration: damping(sensor, duration) for plan in plans.values() for _, duration in plan}
     x, v = state.x, state.v
 
     for n in range(cycles):
@@ -149,11 +143,11 @@ def simulate(cycles, accel_g=0.0, sensor=loop.Sensor(), readout=loop.Readout(), 
         fixed = cmis + offsets.ctov - offsets.odac(code) + (offsets.dmod_shift if dmod else 0.0)
         record.residual[n] = fixed - (offsets.dmod_shift if dmod else 0.0)
 
-        for first, ticks in phase_plan(state.bs, dmod):
-            if first == 8:
+        for phase, duration in plans[dmod]:
+            if phase == "1B":
                 cap_p, cap_n = loop.capacitances(sensor, x)
                 imbalance_1a = cap_p - cap_n
-            if first == 15:
+            elif phase == "1Q":
                 cap_p, cap_n = loop.capacitances(sensor, x)
                 vc = loop.ctov_output(sensor, readout, imbalance_1a, cap_p - cap_n, fixed + noise[n])
                 if cycle < readout.startup_cycles:
@@ -163,14 +157,10 @@ def simulate(cycles, accel_g=0.0, sensor=loop.Sensor(), readout=loop.Readout(), 
                 state.bs = int(vp > offsets.quantizer)
                 state.vc, state.vi = vc, vi
                 record.position[n] = x
-            if first == 16:
-                target = (0.0, readout.vref) if state.bs else (readout.vref, 0.0)
-            else:
-                target = level[first]
-            duration = ticks * loop.TICK
+            target = levels[phase][state.bs]
             square_p, last_p = mean_square(last_p, target[0], tau, duration)
             square_n, last_n = mean_square(last_n, target[1], tau, duration)
-            x, v = advance(sensor, x, v, accel * loop.G0, square_p, square_n, duration, decays[ticks])
+            x, v = advance(sensor, x, v, accel * loop.G0, square_p, square_n, duration, decays[duration])
             peak = max(peak, abs(x))
 
         record.bits[n], record.dmod[n], record.codes[n] = state.bs, dmod, code

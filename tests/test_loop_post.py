@@ -20,24 +20,36 @@ VDD = 1.2
 AREA = 1.5e-15
 START = 1.3125e-6
 PERIOD = 4e-6
-CYCLES = 36
-WARMUP = 4
+CYCLES = 40
+WARMUP = 6
 COUNTED = 32
+FULL = 3
+
+
+# pulled gap voltage of the synthetic runs: the impulse of the model
+# itself, so that the model needs no hold to follow them
+IMPULSE = loop.impulse_ratio(loop.Sensor(), loop.netlist_readout(VDD, AREA))
+GAP = np.sqrt(IMPULSE)
 
 
 def model_run(accel_fs, cmis=7.5e-15, code=30):
-    """States of the model loop, its own decisions fed back."""
+    """States of the model loop from the centred mass, with the input
+    ramped over the first FULL cycles and its own decisions fed back."""
     sensor = loop.Sensor()
     dmod = np.arange(CYCLES) >= 8
-    start = loop.State(x=sensor.m * accel_fs * 8 * loop.G0 / sensor.k)
-    bits, trace, _ = loop.run(accel_fs * 8, CYCLES, sensor=sensor, readout=loop.netlist_readout(VDD, AREA),
-                              cmis=cmis, odac_code=code, dmod=dmod, state=start)
+    inputs = [8 * loop.ramp(n, accel_fs, 0, FULL) for n in range(CYCLES)]
+    bits, trace, _ = loop.run(inputs, CYCLES, sensor=sensor, readout=loop.netlist_readout(VDD, AREA),
+                              cmis=cmis, odac_code=code, dmod=dmod, state=loop.State())
     return {"bits": bits, "x": trace[:, 0], "vc": trace[:, 1], "vi": trace[:, 2], "vp": trace[:, 3],
             "dmod": dmod}
 
 
-def write_run(folder, run, accel_fs, cmis=7.5e-15, code=30, lost_from=None):
-    """loop.dat and run.log of a run whose states step at each cycle start."""
+def write_run(folder, run, accel_fs, cmis=7.5e-15, code=30, lost_from=None, pull=GAP, full=FULL):
+    """loop.dat and run.log of a run whose states step at each cycle start.
+
+    In the feedback phase the gap of the electrode that the bit selects
+    (SENN for a one) carries pull for exactly 1 us, from 40 ns after the
+    end of the sense phase, as the break-before-make gap delays it."""
     cycles = len(run["bits"])
     time = np.arange(0, START + PERIOD * (cycles + 1), 20e-9)
     cycle = np.floor((time - START) / PERIOD).astype(int)
@@ -61,12 +73,19 @@ def write_run(folder, run, accel_fs, cmis=7.5e-15, code=30, lost_from=None):
         lost[time >= lost_from] = VDD
     vc, vi, vp = per_cycle(run["vc"]), per_cycle(run["vi"]), per_cycle(run["vp"])
     x = per_cycle(np.asarray(run["x"]) * 1e9, run["x"][0] * 1e9)
+    feedback = inside & (phase >= 2.04e-6) & (phase < 3.04e-6)
+    mass_e = np.full(time.shape, 0.1)
+    senn_e = mass_e + np.where(feedback & (bit_now > 0), pull, 0.0)
+    senp_e = mass_e + np.where(feedback & (bit_now == 0), pull, 0.0)
     columns = [bs, stb, dmod, s1b, vcmi, x, lost, q1,
-               0.33 + vc / 2, 0.33 - vc / 2, 0.4 + vi / 2, 0.4 - vi / 2, 0.33 + vp / 2, 0.33 - vp / 2]
+               0.33 + vc / 2, 0.33 - vc / 2, 0.4 + vi / 2, 0.4 - vi / 2, 0.33 + vp / 2, 0.33 - vp / 2,
+               senp_e, senn_e, mass_e]
     np.savetxt(os.path.join(folder, "loop.dat"), np.column_stack([v for c in columns for v in (time, c)]))
     with open(os.path.join(folder, "run.log"), "w") as log:
         log.write(f"accel_fs = {accel_fs}\ncmis_ff = {cmis * 1e15}\ncode = {code}\ncap_carea = {AREA}\n"
-                  f"warmup = {WARMUP}\ncounted = {COUNTED}\nAccepted timepoints = 5000\n\n    TIME\n     321\n")
+                  f"warmup = {WARMUP}\ncounted = {COUNTED}\ninput_start = 0\ninput_full = {full}\nvref_v = 1\n"
+                  f"Accepted timepoints = 5000\n\n"
+                  f"    TIME\n     321\n")
 
 
 class LoopPostTest(unittest.TestCase):
@@ -151,6 +170,53 @@ class LoopPostTest(unittest.TestCase):
     def test_start_up_cycles_are_not_compared(self):
         self.assertLess(self.figures(self.changed("vp", 3, 0.3))["model_compensator_mv"], 1e-6)
         self.assertAlmostEqual(self.figures(self.changed("vp", 4, 0.3))["model_compensator_mv"], 300, delta=1e-3)
+
+    def test_every_window_after_warmup(self):
+        figures = self.figures(self.model)
+        signs = 2 * self.model["bits"] - 1
+        errors = [abs(np.mean(signs[start:start + COUNTED]) - 0.25) for start in range(WARMUP, CYCLES - COUNTED + 1)]
+        self.assertEqual(figures["windows"], CYCLES - WARMUP - COUNTED + 1)
+        self.assertAlmostEqual(figures["window_error_fs"], max(errors))
+        self.assertGreaterEqual(figures["window_error_fs"], figures["mean_error_fs"])
+
+    def test_windows_start_after_the_start_up(self):
+        # the first zero once the input is whole ends the start-up; a zero
+        # before it does not count, and no window starts before the warm-up
+        run = {key: np.array(value) for key, value in self.model.items()}
+        run["bits"][:WARMUP + 1] = 1
+        run["bits"][FULL - 1] = 0
+        run["bits"][WARMUP + 1] = 0
+        figures = self.figures(run)
+        self.assertEqual((figures["first_reversal"], figures["first_window"]), (WARMUP + 1, WARMUP + 2))
+        self.assertEqual(figures["windows"], CYCLES - WARMUP - 2 - COUNTED + 1)
+        signs = 2 * run["bits"][WARMUP + 2:WARMUP + 2 + COUNTED] - 1
+        self.assertAlmostEqual(figures["mean_error_fs"], abs(np.mean(signs) - 0.25))
+        run["bits"][WARMUP + 1] = 1
+        run["bits"][FULL] = 0
+        self.assertEqual(self.figures(run)["first_window"], WARMUP)
+
+    def test_start_up_past_the_run_fails(self):
+        run = {key: np.array(value) for key, value in self.model.items()}
+        run["bits"][:CYCLES - COUNTED + 1] = 1
+        with self.assertRaises(measure.MeasureError):
+            self.figures(run)
+
+    def test_feedback_impulse(self):
+        figures = self.figures(self.model, pull=np.sqrt(0.99))
+        self.assertAlmostEqual(figures["impulse_ratio"], 0.99, delta=1e-9)
+        self.assertAlmostEqual(figures["full_scale_g"], 7.92, delta=1e-8)
+        self.assertLess(figures["impulse_spread"], 1e-9)
+        self.assertAlmostEqual(self.figures(self.model, pull=np.sqrt(1.02))["impulse_ratio"], 1.02, delta=1e-9)
+
+    def test_model_ramps_the_input_as_the_deck(self):
+        # a model that ramps the input faster than the run moves its mass
+        # apart
+        self.assertGreater(self.figures(self.model, full=2)["model_mass_nm"], 0.1)
+
+    def test_model_delivers_the_measured_impulse(self):
+        # a loop that pulls 1% harder moves the model's mass away from its own
+        self.assertLess(self.figures(self.model)["model_mass_nm"], 1e-6)
+        self.assertGreater(self.figures(self.model, pull=np.sqrt(1.01 * IMPULSE))["model_mass_nm"], 0.01)
 
     def test_short_run_fails(self):
         run = {key: value[:20] for key, value in self.model.items()}

@@ -29,6 +29,11 @@ class EdgeTest(unittest.TestCase):
         signal = np.array([0.0, 0.0, 1.2, 1.2])
         self.assertAlmostEqual(measure.rising_edges(time, signal, 0.3)[0], 1.25)
 
+    def test_falling_edge_found(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        signal = np.array([1.2, 1.2, 0.0, 1.2])
+        self.assertTrue(np.allclose(measure.falling_edges(time, signal, 0.3), [1.75]))
+
     def test_falling_edge_ignored(self):
         time = np.array([0.0, 1.0, 2.0])
         signal = np.array([1.2, 0.0, 0.0])
@@ -63,6 +68,65 @@ class BitstreamTest(unittest.TestCase):
     def test_empty_bitstream_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.mean_fs([])
+
+
+class WindowTest(unittest.TestCase):
+
+    def test_first_reversal(self):
+        self.assertEqual(measure.first_reversal([0, 0, 0, 1, 0, 1], -0.5), 3)
+        self.assertEqual(measure.first_reversal([1, 1, 0, 1, 0, 0], 0.5), 2)
+        with self.assertRaises(measure.MeasureError):
+            measure.first_reversal([0, 0, 0, 0], -0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.first_reversal([0, 2, 1], -0.5)
+
+    def test_window_errors_known(self):
+        # windows of four from bit 2: 0.5, 0 and -0.5
+        bits = [0, 0, 1, 1, 1, 0, 0, 0]
+        errors = measure.window_errors(bits, 0.25, 2, 4)
+        self.assertTrue(np.allclose(errors, [0.25, 0.25, 0.75]))
+        self.assertTrue(np.allclose(measure.window_errors(bits, -0.25, 2, 4), [0.75, 0.25, 0.25]))
+
+    def test_worst_window_in_both_orders(self):
+        low, high = [1, 1, 1, 0], [0, 0, 0, 0]
+        for bits in (low + high, high + low):
+            self.assertAlmostEqual(float(np.max(measure.window_errors(bits, 0.0, 0, 4))), 1.0)
+
+    def test_window_input_checked(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.window_errors([0, 1, 0], 0.0, 1, 4)
+        with self.assertRaises(measure.MeasureError):
+            measure.window_errors([0, 1, 3, 1], 0.0, 0, 2)
+
+
+class ImpulseTest(unittest.TestCase):
+
+    def setUp(self):
+        # two cycles, SENP pulled in the first and SENN in the second, each
+        # gap at 0.9 V for exactly 1 us of its 4 us, the other at 0.05 V
+        self.time = np.arange(851) * 10e-9
+        first = (self.time >= 1e-6) & (self.time < 2e-6)
+        second = (self.time >= 5e-6) & (self.time < 6e-6)
+        self.gap_p = np.where(first, 0.9, 0.05)
+        self.gap_n = np.where(second, 0.9, 0.05)
+
+    def test_known_impulse(self):
+        ratios = measure.feedback_impulse(self.time, self.gap_p, self.gap_n, [0.5e-6, 4.5e-6], [False, True], 1.0)
+        self.assertTrue(np.allclose(ratios, [0.8075, 0.8075], atol=1e-9))
+        ratios = measure.feedback_impulse(self.time, self.gap_p, self.gap_n, [0.5e-6, 4.5e-6], [False, True], 0.9)
+        self.assertTrue(np.allclose(ratios, [0.8075 / 0.81, 0.8075 / 0.81], atol=1e-9))
+
+    def test_pull_against_the_bit_is_negative(self):
+        ratios = measure.feedback_impulse(self.time, self.gap_p, self.gap_n, [0.5e-6, 4.5e-6], [True, False], 1.0)
+        self.assertTrue(np.allclose(ratios, [-0.8075, -0.8075], atol=1e-9))
+
+    def test_cycle_outside_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.feedback_impulse(self.time, self.gap_p, self.gap_n, [5e-6], [True], 1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.feedback_impulse(self.time, self.gap_p, self.gap_n, [0.5e-6, 4.5e-6], [True], 1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.feedback_impulse(self.time, self.gap_p, self.gap_n, [0.5e-6], [True], 0.0)
 
 
 class DecisionTest(unittest.TestCase):

@@ -2,9 +2,11 @@
 # test_model.py  loop model against known answers
 # ======================================================================
 
+import math
 import os
 import sys
 import unittest
+from dataclasses import replace
 
 import numpy as np
 
@@ -56,6 +58,99 @@ class CtovTest(unittest.TestCase):
         self.assertAlmostEqual(loop.lagged_rms(1.0, 0.0, 10e-9, 125e-9) ** 2, 0.5 * ratio)
         self.assertAlmostEqual(loop.lagged_rms(0.7, 0.7, 10e-9, 125e-9), 0.7)
         self.assertAlmostEqual(loop.lagged_rms(0.0, 1.0, 0.0, 125e-9), 1.0)
+
+
+class ImpulseTest(unittest.TestCase):
+
+    def ratio(self, hold, sensor=loop.Sensor(), readout=loop.Readout()):
+        return loop.impulse_ratio(sensor, replace(readout, feedback_hold=hold))
+
+    def level(self, readout=loop.Readout()):
+        return readout.vcmi - loop.cm_drop(loop.Sensor(), readout)
+
+    def test_without_lag(self):
+        # the pulled side gives (1 us + h) VREF^2, the other h level^2 for a positive hold
+        sensor = loop.Sensor(rp=0.0)
+        level = self.level()
+        self.assertEqual(self.ratio(0.0, sensor), 1.0)
+        self.assertAlmostEqual(self.ratio(20e-9, sensor), 1 + 0.02 - 0.02 * level ** 2, delta=1e-12)
+        self.assertAlmostEqual(self.ratio(-20e-9, sensor), 0.98, delta=1e-12)
+        readout = loop.Readout(vref=0.8)
+        level = self.level(readout)
+        self.assertAlmostEqual(self.ratio(20e-9, sensor, readout), 1 + 0.02 - 0.02 * (level / 0.8) ** 2, delta=1e-12)
+
+    def test_lag_without_hold(self):
+        # the rise from the 1B level loses 2 (1 - L) tau less (1 - L)^2 tau / 2,
+        # 3R returns tau / 2, and the unpulled side takes L^2 tau / 2
+        level, tau = self.level(), 10e-9
+        expected = 1 + (-2 * (1 - level) * tau + (1 - level) ** 2 * tau / 2 + tau / 2 - level ** 2 * tau / 2) / 1e-6
+        self.assertAlmostEqual(self.ratio(0.0), expected, delta=1e-12)
+        self.assertAlmostEqual(self.ratio(0.0), 0.99187, delta=1e-5)
+
+    def test_hold_is_linear(self):
+        # 10 ns returns 1% less the unpulled side's level^2, and 20 ns twice that
+        level, base = self.level(), self.ratio(0.0)
+        first, second = self.ratio(10e-9) - base, self.ratio(20e-9) - base
+        self.assertAlmostEqual(first, 0.01 * (1 - level ** 2), delta=1e-9)
+        self.assertAlmostEqual(second, 2 * first, delta=1e-9)
+        self.assertAlmostEqual(self.ratio(-10e-9) - base, -0.01, delta=1e-9)
+
+    def test_hold_for_impulse(self):
+        sensor, readout = loop.Sensor(), loop.netlist_readout(1.2)
+        for ratio, sign in [(1.003, 1), (0.985, -1), (1.0, 1)]:
+            hold = loop.hold_for_impulse(sensor, readout, ratio)
+            self.assertEqual(math.copysign(1, hold), sign)
+            self.assertAlmostEqual(loop.impulse_ratio(sensor, replace(readout, feedback_hold=hold)), ratio,
+                                   delta=1e-10)
+        # without the lag: 1% more takes 10 ns over (1 - level^2)
+        hold = loop.hold_for_impulse(loop.Sensor(rp=0.0), loop.Readout(), 1.01)
+        self.assertAlmostEqual(hold, 10e-9 / (1 - self.level() ** 2), delta=1e-15)
+        self.assertAlmostEqual(loop.hold_for_impulse(loop.Sensor(rp=0.0), loop.Readout(), 0.97), -30e-9,
+                               delta=1e-15)
+
+    def test_bad_ratio_fails(self):
+        for ratio in (math.nan, math.inf, -1.0, 0.5, 0.8999, 1.1001):
+            with self.assertRaises(ValueError):
+                loop.hold_for_impulse(loop.Sensor(), loop.Readout(), ratio)
+
+    def test_hold_within_one_tick(self):
+        self.assertEqual(loop.Readout(feedback_hold=-124e-9).feedback_hold, -124e-9)
+        for hold in (125e-9, -125e-9, 1e-6, math.nan):
+            with self.assertRaises(ValueError):
+                loop.Readout(feedback_hold=hold)
+        with self.assertRaises(ValueError):
+            replace(loop.Readout(), feedback_hold=130e-9)
+
+
+class TickPartsTest(unittest.TestCase):
+
+    def parts(self, tick, bs, dmod, hold):
+        return loop.tick_parts(loop.Sensor(), loop.Readout(feedback_hold=hold), tick, bs, dmod)
+
+    def test_late_ground(self):
+        readout = loop.Readout()
+        level = readout.vcmi - loop.cm_drop(loop.Sensor(), readout)
+        self.assertEqual(self.parts(16, 0, True, 10e-9),
+                         ((10e-9, 0.0, 1.0, level), (115e-9, 0.0, 1.0, 0.0)))
+        self.assertEqual(self.parts(16, 1, True, 10e-9),
+                         ((10e-9, 0.0, level, 1.0), (115e-9, 0.0, 0.0, 1.0)))
+        self.assertEqual(self.parts(24, 1, False, 10e-9), ((10e-9, 0.0, 0.0, 1.0), (115e-9, 0.0, 0.0, 0.0)))
+        self.assertEqual(self.parts(31, 0, True, 10e-9), ((10e-9, 0.0, 1.2, 1.2), (115e-9, 0.0, 0.0, 0.0)))
+        self.assertEqual(self.parts(31, 0, False, 10e-9), ((125e-9, 0.0, 0.0, 0.0),))
+        self.assertEqual(self.parts(23, 0, True, 10e-9), ((125e-9, 0.0, 1.0, 0.0),))
+
+    def test_early_ground(self):
+        self.assertEqual(self.parts(23, 0, True, -10e-9), ((115e-9, 0.0, 1.0, 0.0), (10e-9, 0.0, 0.0, 0.0)))
+        self.assertEqual(self.parts(30, 1, True, -10e-9), ((115e-9, 0.0, 1.2, 1.2), (10e-9, 0.0, 0.0, 0.0)))
+        self.assertEqual(self.parts(30, 1, False, -10e-9), ((125e-9, 0.0, 0.0, 0.0),))
+        self.assertEqual(len(self.parts(16, 1, True, -10e-9)), 1)
+        self.assertEqual(len(self.parts(24, 1, True, -10e-9)), 1)
+
+    def test_no_hold(self):
+        sensor, readout = loop.Sensor(), loop.Readout()
+        for tick in range(loop.TICKS):
+            self.assertEqual(loop.tick_parts(sensor, readout, tick, 1, True),
+                             ((125e-9, *loop.tick_voltages(sensor, readout, tick, 1, True)),))
 
 
 class LoopFeedTest(unittest.TestCase):

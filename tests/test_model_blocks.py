@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import command  # noqa: E402
+import impulse_post  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import test_noise_estimate  # noqa: E402
@@ -66,6 +67,95 @@ def write_mim_case(folder, area=1.5e-15, edge=40e-18, large=25.82, unit=1.45, li
     text = lines if lines is not None else "".join(f"{name} = {value:.9g}\n" for name, value in values.items())
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(text)
+
+
+def write_impulse_case(folder, bits, holds, vref=1.0, level=0.19, flip_bs=False, columns=10, log=True):
+    """Cycles of the whole readout from reset with sharp edges, each a
+    repeated time point: the mass at VREF in 1A, both electrodes at the
+    1B level until tick 16, the electrode of each bit at VREF for 1 us and
+    its hold, the other at the 1B level for the hold. The sense line falls
+    2 ns ahead of tick 16 and the bit line changes 5 ns after the strobe."""
+    tick, vdd = 125e-9, 1.2
+    spans = {name: [] for name in impulse_post.NAMES}
+    for n, (bit, hold) in enumerate(zip(bits, holds)):
+        def at(k):
+            return impulse_post.FIRST_CYCLE + (32 * n + k) * tick
+        pulled, other = ("senn_e", "senp_e") if bit else ("senp_e", "senn_e")
+        spans["mass_e"].append((at(0), at(8), vref))
+        for electrode in ("senp_e", "senn_e"):
+            spans[electrode] += [(at(0), at(8), vref / 3), (at(8), at(16), level)]
+        spans["s1b"].append((at(8), at(16) - 2e-9, vdd))
+        spans[pulled].append((at(16), at(24) + hold, vref))
+        spans[other].append((at(16), at(16) + hold, level))
+        spans["bs"].append((at(15) + 5e-9, at(47) + 5e-9, vdd * (bit != flip_bs)))
+    stop = impulse_post.FIRST_CYCLE + 32 * len(bits) * tick
+    edges = sorted({t for runs in spans.values() for run in runs for t in run[:2] if 0 < t < stop})
+
+    def value(name, t, after):
+        return sum(v for start, end, v in spans[name] if (start <= t < end if after else start < t <= end))
+
+    points = [(0.0, True)] + [(t, after) for t in edges for after in (False, True)] + [(stop, False)]
+    rows = np.array([[t, value(name, t, after)] for t, after in points for name in impulse_post.NAMES])
+    rows = rows.reshape(len(points), 2 * len(impulse_post.NAMES))
+    np.savetxt(os.path.join(folder, "impulse.dat"), rows[:, :columns], fmt="%.15g")
+    if log:
+        with open(os.path.join(folder, "run.log"), "w") as handle:
+            handle.write(f"vref_v = {vref}\n")
+
+
+class ImpulseFiguresTest(unittest.TestCase):
+
+    BITS = [0, 1, 1, 0, 1, 0]
+
+    def figures(self, bits=BITS, holds=(10e-9,) * 6, **kwargs):
+        with tempfile.TemporaryDirectory() as folder:
+            write_impulse_case(folder, bits, holds, **kwargs)
+            return impulse_post.figures(folder, 1.2)
+
+    def expected(self, hold, level=0.19, vref=1.0):
+        return 1 + hold / 1e-6 * (1 - (level / vref) ** 2)
+
+    def test_known_impulse(self):
+        # cycles 2 to 4 are whole and counted; both signs of pull read alike
+        for bits in (self.BITS, [1 - bit for bit in self.BITS]):
+            figures = self.figures(bits)
+            self.assertAlmostEqual(figures["impulse_ratio"], self.expected(10e-9), delta=1e-9)
+            self.assertAlmostEqual(figures["impulse_spread"], 0.0, delta=1e-9)
+            self.assertEqual(figures["impulse_cycles"], 3)
+        figures = self.figures(vref=0.8, level=0.15)
+        self.assertAlmostEqual(figures["impulse_ratio"], self.expected(10e-9, 0.15, 0.8), delta=1e-9)
+
+    def test_twice_the_hold(self):
+        low, high = self.figures(holds=(10e-9,) * 6), self.figures(holds=(20e-9,) * 6)
+        self.assertAlmostEqual((high["impulse_ratio"] - 1) / (low["impulse_ratio"] - 1), 2.0, delta=1e-6)
+        early = self.figures(holds=(0.0,) * 6)
+        self.assertAlmostEqual(early["impulse_ratio"], 1.0, delta=1e-9)
+
+    def test_spread(self):
+        # cycles 0, 1 and 5 are not counted; the odd cycle first or last
+        for holds in ([30e-9, 30e-9, 11e-9, 10e-9, 10e-9, 30e-9], [30e-9, 30e-9, 10e-9, 10e-9, 11e-9, 30e-9]):
+            figures = self.figures(holds=holds)
+            self.assertAlmostEqual(figures["impulse_spread"], self.expected(11e-9) - self.expected(10e-9), delta=1e-9)
+            self.assertAlmostEqual(figures["impulse_ratio"], self.expected(31e-9 / 3), delta=1e-9)
+        with self.assertRaises(measure.MeasureError):
+            self.figures(holds=[10e-9, 10e-9, 10e-9, 13e-9, 10e-9, 10e-9])
+
+    def test_pull_against_bit_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.figures(flip_bs=True)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.figures(self.BITS[:5], (10e-9,) * 5)
+
+    def test_garbled_and_missing_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            self.figures(columns=9)
+        with self.assertRaises(measure.MeasureError):
+            self.figures(log=False)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                impulse_post.figures(folder, 1.2)
 
 
 class LogTest(unittest.TestCase):
@@ -300,6 +390,22 @@ class ModelScriptTest(unittest.TestCase):
         finally:
             model.run = saved
         self.assertIn("all: Timestep too small", failures)
+
+
+    def test_impulse_deck_reaches_parameters(self):
+        saved = model.run
+        with tempfile.TemporaryDirectory() as folder:
+            write_impulse_case(folder, ImpulseFiguresTest.BITS, (10e-9,) * 6)
+            model.run = lambda name, root: (2.5, folder)
+            try:
+                parameters, failures = model.block_parameters(folder, 1.2, [deck for deck in model.DECKS
+                                                                            if deck[0] == "impulse"])
+            finally:
+                model.run = saved
+        self.assertIn("impulse_ratio", model.REQUIRED)
+        self.assertAlmostEqual(parameters["impulse_ratio"], 1 + 0.01 * (1 - 0.19 ** 2), delta=1e-9)
+        self.assertEqual(parameters["cpu_impulse_s"], 2.5)
+        self.assertNotIn("no figure impulse_ratio", failures)
 
 
 class ModelNamesTest(unittest.TestCase):

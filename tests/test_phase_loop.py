@@ -7,6 +7,7 @@ import os
 import sys
 import tempfile
 import unittest
+from dataclasses import replace
 
 import numpy as np
 
@@ -64,17 +65,86 @@ class AdvanceTest(unittest.TestCase):
         self.assertAlmostEqual(end, 1 - math.exp(-1), delta=1e-12)
 
 
+# ---------------------------------------------------------------- phases
+class PlanTest(unittest.TestCase):
+
+    def test_without_hold(self):
+        tick = loop.TICK
+        self.assertEqual(phase_loop.phase_plan(True),
+                         (("1A", 8 * tick), ("1B", 7 * tick), ("1Q", tick), ("2", 8 * tick),
+                          ("3R", 2 * tick), ("3K", 5 * tick), ("3Z", tick)))
+        self.assertEqual(phase_loop.phase_plan(False),
+                         (("1A", 8 * tick), ("1B", 7 * tick), ("1Q", tick), ("2", 8 * tick), ("3R", 8 * tick)))
+
+    def test_hold_moves_ground_edges(self):
+        late = dict(phase_loop.phase_plan(True, 12e-9))
+        self.assertAlmostEqual(late["2H"], 12e-9, delta=1e-18)
+        self.assertAlmostEqual(late["2"], 1e-6, delta=1e-18)
+        self.assertAlmostEqual(late["3R"], 238e-9, delta=1e-18)
+        self.assertAlmostEqual(late["3K"], 637e-9, delta=1e-18)
+        self.assertAlmostEqual(late["3Z"], 113e-9, delta=1e-18)
+        early = dict(phase_loop.phase_plan(True, -12e-9))
+        self.assertNotIn("2H", early)
+        self.assertAlmostEqual(early["2"], 988e-9, delta=1e-18)
+        self.assertAlmostEqual(early["3R"], 262e-9, delta=1e-18)
+        self.assertAlmostEqual(early["3K"], 613e-9, delta=1e-18)
+        self.assertAlmostEqual(early["3Z"], 137e-9, delta=1e-18)
+        self.assertAlmostEqual(dict(phase_loop.phase_plan(False, 12e-9))["3R"], 988e-9, delta=1e-18)
+
+    def test_plan_fills_cycle(self):
+        for dmod in (False, True):
+            for hold in (0.0, 12e-9, -12e-9, 120e-9):
+                total = sum(duration for _, duration in phase_loop.phase_plan(dmod, hold))
+                self.assertAlmostEqual(total, phase_loop.CYCLE, delta=1e-18)
+
+
 # ---------------------------------------------------------------- loop
+# Bits of 1024 cycles, and the state after them, of the loop before the
+# hold was modelled, at 2 g and -7.2 g with the netlist's capacitors, a
+# cancelled 7.5 fF mismatch and 2 aF/rtHz of noise.
+SAVED_RUNS = {
+    -7.2: ("4000020040000000800008000008001000040000000101000001000000200800000040000000800100001000000080001000"
+           "100000008000004000200000800080000080002000000200000400004000004000400010000004000001000002002000000200"
+           "000080004000080000040000080004000000200010000400000080", -5.810817891609958e-10, -5.638196350455397e-05),
+    2.0: ("6db59e6ecb6d9b9db6739dae9d9bcd9b75adb3b5b6757575aed56eb5b675abce75b95db675cead7573cbd5ccebd6e5d573cd769d"
+          "b72eb9e6cf5a7ab6cf3ab5d9badb3cd5cde75736eacdbce5eb59db6ad79ceae9e755bd39d5d756e9aee73b6736bd35e6dadcdce6"
+          "cf5cbd6b56eb6cdabdad376d3b8f99e5eb976b9ce77657ab", 8.557849766616438e-10, -0.00019348114916180442),
+}
+
+
 class LoopTest(unittest.TestCase):
 
-    def test_same_bits_as_tick_model(self):
+    def test_same_as_saved_run_without_hold(self):
         sensor, readout = loop.Sensor(), loop.netlist_readout(1.2)
         lsb = loop.odac_lsb(sensor, readout)
-        bits, trace, _ = loop.run(2.0, 120, sensor=sensor, readout=readout, cmis=7.5e-15, odac_code=30)
-        record, _, _ = phase_loop.simulate(120, accel_g=2.0, sensor=sensor, readout=readout,
-                                           offsets=phase_loop.Offsets(lsb, lsb), cmis=7.5e-15, code=30)
-        self.assertEqual(int(np.sum(bits != record.bits)), 0)
-        self.assertLess(np.max(np.abs(trace[:, 0] - record.position)), 0.02e-9)
+        for accel, (bits, x, v) in SAVED_RUNS.items():
+            record, state, _ = phase_loop.simulate(1024, accel_g=accel, sensor=sensor, readout=readout,
+                                                   offsets=phase_loop.Offsets(lsb, lsb, noise=2e-18),
+                                                   cmis=7.5e-15, code=30)
+            self.assertEqual(np.packbits(record.bits.astype(np.uint8)).tobytes().hex(), bits)
+            self.assertEqual((state.x, state.v), (x, v))
+
+    def test_same_bits_as_tick_model(self):
+        sensor = loop.Sensor()
+        for hold in (0.0, 11e-9, -11e-9):
+            readout = replace(loop.netlist_readout(1.2), feedback_hold=hold)
+            lsb = loop.odac_lsb(sensor, readout)
+            bits, trace, _ = loop.run(2.0, 120, sensor=sensor, readout=readout, cmis=7.5e-15, odac_code=30)
+            record, _, _ = phase_loop.simulate(120, accel_g=2.0, sensor=sensor, readout=readout,
+                                               offsets=phase_loop.Offsets(lsb, lsb), cmis=7.5e-15, code=30)
+            self.assertEqual(int(np.sum(bits != record.bits)), 0)
+            self.assertLess(np.max(np.abs(trace[:, 0] - record.position)), 0.02e-9)
+
+    def test_full_scale_follows_impulse(self):
+        # the mean of a long run is the input over the impulse ratio, 0.82%
+        # high at 0.99187 and exact with the hold of a whole impulse
+        sensor, readout = loop.Sensor(), loop.netlist_readout(1.2)
+        shortfall = 1 / loop.impulse_ratio(sensor, readout) - 1
+        self.assertAlmostEqual(shortfall, 0.0082, delta=0.0001)
+        for hold, error in [(0.0, shortfall), (loop.hold_for_impulse(sensor, readout, 1.0), 0.0)]:
+            record, _, _ = phase_loop.simulate(6000, accel_g=-7.2, sensor=sensor,
+                                               readout=replace(readout, feedback_hold=hold))
+            self.assertAlmostEqual(loop.mean_fs(record.bits) / -0.9 - 1, error, delta=0.001)
 
     def test_signed_lsb(self):
         offsets = phase_loop.Offsets(lsb_positive=0.2e-15, lsb_negative=0.3e-15)
@@ -106,7 +176,7 @@ class LoopTest(unittest.TestCase):
 PARAMETERS = {
     "mim_density": 1.0, "ota_gain_db": 66.0, "ota_cin_ff": 150.0, "ctov_tau_ns": 40.0,
     "lsb_n_ff": 0.25, "lsb_p_ff": 0.25, "offset_ff": 0.0, "dmod_shift_af": 0.0,
-    "noise_cin_arthz": 2.2, "ctov_gain_mv_per_ff": 1.69,
+    "noise_cin_arthz": 2.2, "ctov_gain_mv_per_ff": 1.69, "impulse_ratio": 1.0,
 }
 
 
@@ -161,13 +231,49 @@ class CornerTest(unittest.TestCase):
         with self.assertRaises(KeyError):
             corner.corner_model(broken, 1.2)
 
+    def test_impulse_sets_hold(self):
+        for ratio, sign in [(1.0, 1), (1.004, 1), (0.99, -1)]:
+            sensor, readout, _ = corner.corner_model(dict(PARAMETERS, impulse_ratio=ratio), 1.2)
+            self.assertEqual(math.copysign(1, readout.feedback_hold), sign)
+            self.assertAlmostEqual(loop.impulse_ratio(sensor, readout), ratio, delta=1e-10)
+        for ratio in (math.nan, 0.5, -1.0):
+            with self.assertRaises(ValueError):
+                corner.corner_model(dict(PARAMETERS, impulse_ratio=ratio), 1.2)
+
+    def test_window_errors(self):
+        # 128 ones, then zeros: each window one count further from 1
+        errors = corner.window_errors([1] * 128 + [0] * 3, 1.0)
+        self.assertEqual(errors.tolist(), [0.0, 2 / 128, 4 / 128, 6 / 128])
+        self.assertEqual(corner.window_errors([0] * 3 + [1] * 128, 1.0).tolist(), [6 / 128, 4 / 128, 2 / 128, 0.0])
+        self.assertEqual(corner.window_errors([1, 0, 0, 1], -0.5, count=2).tolist(), [0.5, 0.5, 0.5])
+
     def test_loop_case(self):
         sensor, readout, offsets = corner.corner_model(PARAMETERS, 1.2)
         result = corner.loop_case(sensor, readout, offsets, 0.25, 7.5e-15)
         self.assertEqual(result["code"], 30)
         self.assertLessEqual(result["mean_error_fs"], 2 / 128 + 1e-9)
+        self.assertEqual(result["window_error_fs"], result["mean_error_fs"])
         self.assertLess(result["mass_max_nm"], 20)
         self.assertGreater(result["mass_max_nm"], 0.1)
+
+    def test_loop_case_windows(self):
+        # the loop bench's case: every window after the warm-up holds the
+        # input to a count; 2% short of impulse puts the mean 0.018 FS
+        # further out
+        accel_fs, windows = corner.LOOP_CASES["loop"], corner.LOOP_WINDOWS["loop"]
+        sensor, readout, offsets = corner.corner_model(PARAMETERS, 1.2)
+        result = corner.loop_case(sensor, readout, offsets, accel_fs, 7.5e-15, windows)
+        self.assertLessEqual(result["window_error_fs"], 2 / 128 + 1e-9)
+        self.assertGreaterEqual(result["window_error_fs"], result["mean_error_fs"])
+        _, short, _ = corner.corner_model(dict(PARAMETERS, impulse_ratio=0.98), 1.2)
+        result = corner.loop_case(sensor, short, offsets, accel_fs, 7.5e-15, windows)
+        self.assertGreater(result["window_error_fs"], 2 / 128 + 1e-9)
+
+    def test_loop_input_ramp(self):
+        self.assertEqual(loop.ramp(3, -0.8, 4, 12), 0.0)
+        self.assertAlmostEqual(loop.ramp(4, -0.8, 4, 12), -0.05)
+        self.assertAlmostEqual(loop.ramp(11, -0.8, 4, 12), -0.75)
+        self.assertEqual(loop.ramp(12, -0.8, 4, 12), -0.8)
 
 
 if __name__ == "__main__":
