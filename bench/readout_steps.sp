@@ -24,6 +24,23 @@ vbrk brk 0 pwl(0 0 {tbrk} 0 {tbrk + 0.2n} 1m {tbrk + 0.4n} 0 {tbrk + 0.6n} 1m
 + {tbrk + 4.0n} 0 4u 0) r=0
 rbrk brk 0 1k
 
+* ---------------------------------------------------------------- ground steps
+* The electrode ground lines rise 10 to 14 ns after the clock edges of
+* ticks 24 and 31, when the steps have grown to some 4 ns since the edge,
+* and runs at slow stopped there on a Newton step to NaN (design note
+* 62). This source forces a time point every 1 ns from 7 to 19 ns after
+* both edges, placed in the first 4 us and repeated with it.
+.param thold = {1.3125u + 24*125n - 4u}
+vhold hold 0 pwl(0 0 {thold + 7n} 0 {thold + 8n} 1m {thold + 9n} 0
++ {thold + 10n} 1m {thold + 11n} 0 {thold + 12n} 1m {thold + 13n} 0
++ {thold + 14n} 1m {thold + 15n} 0 {thold + 16n} 1m {thold + 17n} 0
++ {thold + 18n} 1m {thold + 19n} 0 {thold + 875n + 7n} 1m
++ {thold + 875n + 8n} 0 {thold + 875n + 9n} 1m {thold + 875n + 10n} 0
++ {thold + 875n + 11n} 1m {thold + 875n + 12n} 0 {thold + 875n + 13n} 1m
++ {thold + 875n + 14n} 0 {thold + 875n + 15n} 1m {thold + 875n + 16n} 0
++ {thold + 875n + 17n} 1m {thold + 875n + 18n} 0 {thold + 875n + 19n} 1m 4u 0) r=0
+rhold hold 0 1k
+
 * ---------------------------------------------------------------- start
 * The operating point has the clock stopped, so the guard of phase_drv
 * would start tripped and release all lines at once at the first e1 edge,

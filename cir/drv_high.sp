@@ -5,12 +5,13 @@
 * The line arrives inverted from the logic, so that inputs held low give
 * the safe state. The NAND of the inverted input with ok is the line
 * itself.
-.subckt drv_high i ok o ob vdd vss
+.subckt drv_high i ok o ob vdd vss lpull=3u
 
-* weak 0.3u/3u pull-ups delay the rising edge, also when a lost clock
-* forces the line high; the strong pull-downs pass a falling edge at once
-xpa   n  i   vdd vdd sg13_lv_pmos w=0.3u l=3u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpb   n  ok  vdd vdd sg13_lv_pmos w=0.3u l=3u    as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weak pull-ups, 0.3u by lpull, delay the rising edge, also when a lost
+* clock forces the line high; the strong pull-downs pass a falling edge
+* at once
+xpa   n  i   vdd vdd sg13_lv_pmos w=0.3u l={lpull} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpb   n  ok  vdd vdd sg13_lv_pmos w=0.3u l={lpull} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xna   n  i   s   vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 xnb   s  ok  vss vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 

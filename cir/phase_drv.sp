@@ -8,6 +8,12 @@
 * Lines that are high in the safe state (m0, egp, egn, r1a) arrive
 * inverted from the logic and take drv_high, the others drv_low.
 
+* The electrode ground lines egp and egn rise 11 ns late (10 to 14 ns
+* over the corners) behind 0.3u/9u pull-ups. An electrode that leaves
+* VREF at the end of the feedback phase then floats there before it is
+* grounded, which returns the impulse that the 2 x 5 kOhm routing of the
+* sensor takes from the start of the phase (design note 62).
+
 * ====================================================================
 * Line drivers
 * ====================================================================
@@ -17,8 +23,8 @@ xl1    i1    ok  o1   ob1   vdd vss drv_high
 xl2    i2    ok  o2   ob2   vdd vss drv_low
 xl3    i3    ok  o3   ob3   vdd vss drv_low
 xl4    i4    ok  o4   ob4   vdd vss drv_low
-xl5    i5    ok  o5   ob5   vdd vss drv_high
-xl6    i6    ok  o6   ob6   vdd vss drv_high
+xl5    i5    ok  o5   ob5   vdd vss drv_high lpull=9u
+xl6    i6    ok  o6   ob6   vdd vss drv_high lpull=9u
 xl7    i7    ok  o7   ob7   vdd vss drv_low
 xl8    i8    ok  o8   ob8   vdd vss drv_high
 xl9    i9    ok  o9   ob9   vdd vss drv_low
