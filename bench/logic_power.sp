@@ -11,6 +11,11 @@
 
 .option method=gear
 
+* KLU, because the default sparse solver dominates a deck of some 5000
+* transistors: it halves the CPU of this run for the same logic power
+* (design note 49)
+.option klu
+
 * ----------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------

@@ -41,3 +41,10 @@ With the tapered count of the offset loop (design note 60) the logic has
 loaded, for 0.279 mW in all and 0.022 mW of logic, and the bench has
 ``minutes = 100``. The whole sign-off then exceeds its 180 core-minutes,
 which ``signoff/pending`` holds as ``cpu_budget``.
+
+The deck now runs with ``.option klu``. In ``signoff sim
+signoff/argkmod.toml power --corner typical`` started at 17:47 UTC on
+2026-12-21, the logic run took 1711 s from its start to its end, with
+other runs sharing the cores, for 21.66 uW of logic power, the figure
+of the default solver. It is still over the 15 core-minutes of the
+bench's share, and near the 30 CPU minutes allowed for one simulation.
