@@ -50,11 +50,13 @@ rsel1 sel1 selo 1k
 * The differential output is some 30 mV on nodes near 0.35 V, so the
 * default reltol of 1e-3 leaves errors of 0.02 % in the settling figure
 * and 4 % in the gain; 1e-4 resolves both. The second sense phase starts
-* at 6.75 us and its fit ends at 8.3 us.
+* at 6.75 us and its fit ends at 8.3 us. The run ends before the strobe
+* of 8.375 us, which the figure does not use and where a slow mismatch
+* run stopped on a Newton step to NaN (design note 62).
 .option method=gear reltol=1e-4
 .csparam vref_v = {vref}
 .csparam cf1_f  = {cf1}
-.tran 50n 8.45u
+.tran 50n 8.35u
 .save v(xcore.cp) v(xcore.cn) v(ph9)
 .control
 set num_threads=1

@@ -48,5 +48,12 @@ cycle 12 with the mass centred at the start. The integrator then winds
 up until cycle 31 to 33, and the windows that count start after the
 first reversal once the input is whole.
 
+The changed step sequence also stopped one of the 40 slow mismatch runs
+of ``ctov_settle`` (sample 38) at the comparator strobe of 8.375 us, in
+the CI run of 2026-12-21 started at 19:25 UTC. That bench now ends at
+8.35 us, after its fit window and before the strobe, and its 43 runs
+then finished in ``signoff sim signoff/argkmod.toml ctov_settle`` started
+at 20:06 UTC (40 of 40 settled).
+
 Cost: each ``loop`` run has 173 cycles instead of 153, and took 1883 to
 1949 s of CPU with seven whole-readout runs sharing the eight cores.
