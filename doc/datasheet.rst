@@ -83,7 +83,11 @@ alternates every 512 cycles while MOD_EN is high.
 A cycle is 32 ticks of the 8 MHz clock. The phase logic decodes a tick
 counter into eleven lines, and ``phase_drv`` buffers them with a
 break-before-make delay so that phases sharing a node never overlap. The
-phases of one cycle are listed below.
+electrode ground lines rise 10 to 14 ns late, so the electrode pulled in
+phase 2 holds VREF that long into 3R. The hold returns the part of the
+feedback impulse that the routing of the sensor takes at the start of
+the phase, so that full scale is 8 g. The phases of one cycle are listed
+below.
 
 =====  ========  ============================================================
 Phase  Ticks     Action
@@ -95,7 +99,8 @@ Phase  Ticks     Action
 1Q     15        comparator strobe, the SR latch holds the bit
 2      16 to 23  the electrode selected by the bit at VREF, the other
                  electrode and the mass at 0
-3R     24, 25    every sensor node at 0
+3R     24, 25    every sensor node at 0, after the hold of the electrode
+                 pulled in phase 2
 3K     26 to 30  with DMOD both electrodes at VDD and the mass at 0, else
                  every node at 0
 3Z     31        every sensor node at 0
@@ -133,31 +138,42 @@ with the source of the figure and the run that made it (section 11).
 other blocks as schematics with junction areas and estimated wire loads.
 Noise is an estimate from ``.noise`` for a clocked circuit.
 
-=======================================  ===========  ===========  ===========  ======  ============  ===
-Parameter                                Min          Typ          Max          Unit    Source        Run
-=======================================  ===========  ===========  ===========  ======  ============  ===
-Bitstream mean error, 128 cycles         0            0            0            FS      extracted     A
-Full scale                                            8                         g       design
-Maximum stable input                     0.98                                   FS      model         A
-C-to-V gain                              1.540        1.686        1.859        mV/fF   extracted     A
-C-to-V gain, model against transistors   0.02         0.16         0.16         %       model         A
-C-to-V settling error at 1 us            6.1e-6       7.5e-6       8.1e-5       %       extracted     A
-Input-referred noise (estimate)          1.93         2.20         3.02         aF/rtHz extracted     A
-Total power, logic included                           0.279                     mW      extracted     A
-ODAC LSB at the sensor                   0.2269       0.2510       0.2742       fF      extracted     A
-ODAC range                               -63                       +63          LSB     design
-C-to-V offset at code 0                  -0.081       -0.079       -0.075       fF      extracted     A
-Offset suppression of 7.5 fF             44.4         44.4         49.2         dB      model         A
-Offset loop convergence from 7.5 fF                   1.4 to 1.5                s       model         A
-Code move after a 1 g step               0.45         0.49         0.53         LSB     model         A
-Start-up to amplifier common modes       14.0         18.0         18.0         us      extracted     A
-=======================================  ===========  ===========  ===========  ======  ============  ===
+=======================================  ===========  ===========  ===========  =======  ============  ===
+Parameter                                Min          Typ          Max          Unit     Source        Run
+=======================================  ===========  ===========  ===========  =======  ============  ===
+Bitstream mean error at -0.9 FS          0.00625      0.00625      0.00625      FS       extracted     B
+Bitstream mean error at 0.25 FS                       0                         FS       extracted     B
+Full scale                               7.986        7.991        8.011        g        extracted     B
+Maximum stable input                     0.98                                   FS       model         B
+C-to-V gain                              1.540        1.686        1.859        mV/fF    extracted     B
+C-to-V gain, model against transistors   0.02         0.16         0.16         %        model         B
+C-to-V settling error at 1 us            4.7e-6       6.1e-6       6.4e-5       %        extracted     B
+Input-referred noise (estimate)          1.93         2.20         3.02         aF/rtHz  extracted     B
+Total power, logic included                           0.280                     mW       extracted     B
+ODAC LSB at the sensor                   0.2269       0.2510       0.2742       fF       extracted     B
+ODAC range                               -63                       +63          LSB      design
+C-to-V offset at code 0                  -0.081       -0.079       -0.075       fF       extracted     B
+Offset suppression of 7.5 fF             46.6         47.7         52.8         dB       model         B
+Offset loop convergence from 7.5 fF      1.38         1.41         1.56         s        model         B
+Code move after a 1 g step               0.37         0.37         0.49         LSB      model         B
+Start-up to amplifier common modes       14.0         18.0         18.0         us       extracted     B
+=======================================  ===========  ===========  ===========  =======  ============  ===
 
-The maximum stable input is the largest input tried, 63/64 FS: a run of
-768 cycles keeps its mean within one count of a 128-cycle mean and the
-mass within 0.1 d0 at every corner. The convergence time is the time from
-code 0 after which the period mean of the residual stays within 188 aF,
-32 dB of 7.5 fF.
+The bitstream mean error is the worst mean of a 128-cycle window against
+the input, over every window that starts after the loop's first reversal
+once the input is whole: 14, 14 and 13 windows at -0.9 FS at typical,
+slow and fast, with a cancelled mismatch of 7.5 fF and the preset codes
++30, -27 and +33, and the first window at 0.25 FS at typical. An exact
+loop reads windows of 6 or 7 minority bits at -0.9 FS, 0.00625 or
+0.009375 FS from the input. Full scale is 8 g times the feedback impulse
+of a cycle, the squared gap voltage integrated over the cycle against
+VREF squared over 1 us, read in the same runs. The maximum stable input
+is the largest input tried, 63/64 FS: from its open-loop deflection, a
+model run of 768 cycles keeps its mean within one count of a 128-cycle
+mean and the mass within 0.1 d0 at every corner, with the feedback
+impulse that the model bench measures at that corner. The convergence
+time is the time from code 0 after which the period mean of the
+residual stays within 188 aF, 32 dB of 7.5 fF.
 
 6 Noise budget
 --------------
@@ -182,8 +198,8 @@ total, root sum of squares                  2.195      1.934      3.022
 
 The held sample is carried by a gain of 14.3 at typical, and 78% of its
 variance comes from the C-to-V amplifier itself. The typical column is
-the ``noise`` bench of run A, the slow and fast columns the same deck
-run by the ``model`` bench of run A.
+the ``noise`` bench of run B, the slow and fast columns the same deck
+run by the ``model`` bench of run B.
 
 .. image:: noise_terms.png
    :width: 70%
@@ -196,31 +212,32 @@ and its convergence over some 1.5 s are far beyond a transistor run. The
 ``model`` bench runs, at each corner, the block decks that give the
 model its parameters (the open-loop gain, input capacitance and settling
 time constant of the C-to-V amplifier, the MIM density, the LSB of each
-ODAC array, the C-to-V offset and DMOD shift, and the noise terms), then
+ODAC array, the C-to-V offset and DMOD shift, the noise terms and the
+feedback impulse of the whole readout), then
 the loop from code 0 against 7.5 fF of mismatch for 512 modulation
 periods, and judges the last 64. Suppression is 20 log10 (7.5 fF / r),
 where r is the RMS of the residual mismatch averaged over each period.
 The results are listed below.
 
 ======================================  =========  =========  =========
-Figure (model, run A)                   Typical    Slow       Fast
+Figure (model, run B)                   Typical    Slow       Fast
 ======================================  =========  =========  =========
-suppression of 7.5 fF                   44.4 dB    47.3 dB    49.2 dB
-residual, RMS of period means           45 aF      32 aF      26 aF
-residual, mean                          43 aF      27 aF      22 aF
-mean code                               29.39      26.98      32.59
-largest code move after a 1 g step      0.49 LSB   0.53 LSB   0.45 LSB
+suppression of 7.5 fF                   47.7 dB    46.6 dB    52.8 dB
+residual, RMS of period means           31 aF      35 aF      17 aF
+residual, mean                          26 aF      2 aF       11 aF
+mean code                               29.46      27.07      32.64
+largest code move after a 1 g step      0.37 LSB   0.47 LSB   0.49 LSB
 ======================================  =========  =========  =========
 
-The residual stays within 188 aF from 1.40, 1.51 and 1.41 s after code 0
+The residual stays within 188 aF from 1.41, 1.56 and 1.38 s after code 0
 at typical, slow and fast. The mismatch that the loop cancels includes
 the C-to-V offset of the amplifier, so the code settles near (7.5 fF + offset) / LSB. The 1 g
 step falls in the middle of a half period with DMOD high, and the move
 is read against a run without the step from the same state; the clamp of
 four counts bounds it to 0.5 LSB a window. The C-to-V shift between
 DMOD low and high enters the model as a mismatch present only with DMOD
-high; it is -0.014 to +0.007 aF at the three corners and -0.025 to
-+0.200 aF in four slow mismatch runs of the ``odac`` bench, which the
+high; it is -0.005 to +0.018 aF at the three corners and -0.100 to
++0.205 aF in four slow mismatch runs of the ``odac`` bench, which the
 loop reads as about 8.5 times as much mismatch.
 
 .. image:: offset_loop.png
@@ -230,9 +247,11 @@ loop reads as about 8.5 times as much mismatch.
 -------------------
 
 The loop at typical with a 0.25 FS input and a cancelled 7.5 fF mismatch
-is shown below, from the whole readout on transistors, with the loop
-model fed the same bits and DMOD. The C-to-V output after the mass step
-is shown with its distance from the final value.
+is shown below, from the whole readout on transistors in run B, with the
+loop model fed the same bits, DMOD and input ramp and the feedback
+impulse of the run. The C-to-V output after the mass step is shown with
+its distance from the final value, from the ``ctov_settle`` bench of
+run B.
 
 .. image:: loop_typical.png
    :width: 70%
@@ -275,6 +294,13 @@ Logic inputs            through 1 kOhm
 Logic outputs           each line through the 1 kOhm drive of a standard cell
 ======================  ===================================================================
 
+Full scale depends on the routing of the sensor. The gap voltage follows
+the pad with a lag of about 2 RP C0, 10 ns for the bench sensor, and the
+hold of the ground lines is sized to return what that lag takes. In the
+loop model each nanosecond of 2 RP C0 above 10 ns lowers full scale by
+0.08%, so a sensor with 10 kOhm of routing at each node has a full scale
+0.8% below 8 g.
+
 The one-sided pull-in voltage of the bench sensor is 0.96 V, below VREF,
 so the clock-loss guard must stay connected: a clock stopped in phase 2
 or 3K would otherwise snap the mass in within 0.35 to 1.3 ms. For a
@@ -293,8 +319,8 @@ Every figure above names one of the runs below.
 ===  ==========================================================================================
 Run  Description
 ===  ==========================================================================================
-A    the CI run of 2026-12-20 started at 23:00 UTC: ``.ci/run`` on a fresh clone of commit
-     02087f5 with an empty HOME, which ran ``signoff run`` on ``signoff/argkmod.toml`` and
+B    the CI run of 2026-12-21 started at 20:10 UTC: ``.ci/run`` on a fresh clone of commit
+     ffd4575 with an empty HOME, which ran ``signoff run`` on ``signoff/argkmod.toml`` and
      ``signoff/ota_ctov.toml``
 ===  ==========================================================================================
 

@@ -14,13 +14,13 @@ case was fixed in the plan. A second reading of the plan and the
 specification added the cases R1 to R3. A reading of the first circuit's
 netlists and waveforms added RV1 to RV6, and a reading of the revised
 plan RV7 to RV10. Building the offset loop and its model added RV11,
-and a review of its change by a reviewer with no part in it RV12. The
-table below lists every
+a review of its change by a reviewer with no part in it RV12, and the
+loop bench at a large input FS1. The table below lists every
 finding, its severity, the fix or the reason for none, and the test or run
 that covers it. A status of *pending* names the row of ``signoff/pending``
 that holds it open. Figures in the status column come from the sign-off
-runs of run A, the CI run of 2026-12-20 started at 23:00 UTC (``.ci/run``
-on a fresh clone of commit 02087f5), whose results are also in the
+runs of run B, the CI run of 2026-12-21 started at 20:10 UTC (``.ci/run``
+on a fresh clone of commit ffd4575), whose results are also in the
 README.
 
 .. list-table::
@@ -56,7 +56,7 @@ README.
      - ``model`` bench (offset_suppression at every corner); logic bench
        cases ``model_converge_positive`` and ``model_converge_negative``,
        which converge to fractional targets on bitstreams of the model
-     - done; 44.4 / 47.3 / 49.2 dB at typical / slow / fast (run A); both
+     - done; 47.7 / 46.6 / 52.8 dB at typical / slow / fast (run B); both
        logic cases within 0.5 LSB of their targets, the logic equal to the
        model in every cycle
    * - DR3
@@ -79,7 +79,7 @@ README.
      - logic bench cases ``dr4_overload_ones``, ``dr4_overload_zeros``,
        ``dr4_mod_en_low``, ``dr4_preset``, ``dr4_restart_mod_en`` and
        ``dr4_restart_preset``
-     - done; 0 failures in the ``logic`` bench (run A)
+     - done; 0 failures in the ``logic`` bench (run B)
    * - DR5
      - An analog 8 MHz clock and a transistor-level logic run make the two
        longest benches take 29 and 40 minutes a corner.
@@ -100,7 +100,7 @@ README.
        cycle, and VCMI is buffered.
      - ``ctov_settle`` at the slow corner with 40 mismatch runs; ``loop``
        prints the VCMI shift between cycles with DMOD low and high
-     - done; all 40 mismatch runs finish and settle, worst 2.9e-4 %; VCMI moves by 0.013 to 0.080 mV with DMOD
+     - done; all 40 mismatch runs finish and settle, worst 5.8e-5 %; VCMI moves by 0.014 to 0.078 mV with DMOD
    * - DR7
      - CF1 is a MIM capacitor, so the C-to-V gain moves by -9 to +11% with
        the capacitor corner, which a model without that corner cannot
@@ -110,7 +110,7 @@ README.
        nodes and scales the capacitors by the MIM density of the corner.
      - ``model`` bench, row model_agreement
      - done; the model's gain is within 0.16 / 0.05 / 0.02 % of the
-       transistors' at typical / slow / fast (run A)
+       transistors' at typical / slow / fast (run B)
    * - DR8
      - With full scale equal to the feedback level, an input of 8 g needs
        an all-ones bitstream, which a one-bit loop cannot hold.
@@ -122,7 +122,7 @@ README.
        corner (a run of 768 cycles holds its mean within one count of a
        128-cycle mean and the mass within 0.1 d0)
      - done; at least 0.98 FS (63/64, the largest step tried) at every
-       corner (run A)
+       corner, with the feedback impulse of the corner (run B)
    * - R1
      - The sign of the ODAC code was not stated. Read the wrong way round,
        every row still passes with no mismatch, while on the chip a 7.5 fF
@@ -133,8 +133,9 @@ README.
        the cancelling code, with the negative pair at the slow corner and
        the positive pair elsewhere and in ``loop_typical``.
      - ``loop``, ``loop_typical``
-     - done; loop_typical and loop at every corner give a mean error of 0 with codes +30, -27 and +33; the
-       ``model`` bench takes the LSB of each array with its sign (0.2510 and 0.2510 fF at typical, run A), and
+     - done; loop_typical gives a mean error of 0 with code +30, and loop at -0.9 FS 0.00625 FS at every corner
+       with codes +30, -27 and +33; the
+       ``model`` bench takes the LSB of each array with its sign (0.2510 and 0.2510 fF at typical, run B), and
        the logic bench case ``model_converge_negative`` converges to a negative code for a mismatch at SENN
    * - R2
      - No transistor run has DMOD low, so an error of the C-to-V that
@@ -145,8 +146,8 @@ README.
        slow mismatch runs. The figure becomes a parameter of the offset
        loop in the model.
      - ``odac`` (figure dmod_shift_af, stretch row odac_dmod_shift)
-     - done; -0.025 to +0.200 aF over the slow mismatch runs; the ``model``
-       bench takes the shift of each corner (-0.014 to +0.007 aF, run A)
+     - done; -0.100 to +0.205 aF over the slow mismatch runs; the ``model``
+       bench takes the shift of each corner (-0.005 to +0.018 aF, run B)
        as a mismatch present only with DMOD high
    * - R3
      - A guard timed from CLK edges trips in the whole-readout bench, where
@@ -223,7 +224,7 @@ README.
      - ``make signoff`` prints the CPU time of the whole run and the time
        of every simulation by bench (``flow/run_times.py``).
      - the CI log and the results table of the README
-     - done; 222 core-minutes in run A, over the 180 of RV7
+     - done; 219 core-minutes in run B, over the 180 of RV7
    * - RV7
      - The whole-readout runs with their breakpoints, the model, the
        ``odac`` bench and the drawn OTA would take the run to about 240
@@ -235,7 +236,7 @@ README.
        1 us, and ``clock_loss`` forces its time points only while the
        clock runs.
      - the CI log and the results table of the README
-     - open: run A used 222 core-minutes against 180; the power bench took 54 against 15 and the loop runs 95 against 80; listed in ``signoff/pending``
+     - open: run B used 219 core-minutes against 180; the loop runs took 113 against 85 and the power bench 28 against 15; listed in ``signoff/pending``
    * - RV8
      - No update gain of the offset loop met 32 dB as first planned.
      - high
@@ -260,8 +261,8 @@ README.
      - Each window's excess is clamped to +-4 counts.
      - model case with a 1 g step in the middle of a half period with DMOD
        high, read against a run without it; logic bench case ``rv10_step``
-     - done; the code moves by 0.49 / 0.53 / 0.45 LSB at typical / slow /
-       fast (run A), and under one LSB in ``rv10_step``
+     - done; the code moves by 0.37 / 0.47 / 0.49 LSB at typical / slow /
+       fast (run B), and under one LSB in ``rv10_step``
    * - RV11
      - With a plain count of BS XOR DMOD the window excess has 2.4 counts
        of noise, not one: the loop state at each DMOD edge enters the
@@ -275,7 +276,7 @@ README.
        counts against 0.35 counts per LSB at 1.08 V.
      - ``model`` bench at every corner; ``tests/test_offset.py`` checks
        the weights on known windows
-     - done; 44.4 / 47.3 / 49.2 dB (run A)
+     - done; 47.7 / 46.6 / 52.8 dB (run B)
    * - RV12
      - A review of the change of RV11 showed three faults around it. The
        model's 1 g step fell on a DMOD edge, where it cancels with or
@@ -290,4 +291,12 @@ README.
        stated in the datasheet's integration notes.
      - ``model`` bench (step_code_move_lsb); logic bench (every case
        compares each cycle's code with the model)
-     - done (run A)
+     - done (run B)
+   * - FS1
+     - At -0.9 FS windows read 0.022 FS off: the feedback delivered 0.991
+       of the 8 g impulse.
+     - high
+     - Ground lines rise 10 to 14 ns late, so the pulled electrode holds
+       VREF into 3R (design note 62).
+     - ``loop`` (bitstream_mean_large)
+     - done (run B)

@@ -53,99 +53,117 @@ The pins of the readout are listed below.
 ## 3 Results
 
 The table below gives every row of the specification and the project's
-own rows, from run A: the CI run of 2026-12-20 started at 23:00 UTC,
-`.ci/run` on a fresh clone of commit 02087f5 with an empty HOME, which
+own rows, from run B: the CI run of 2026-12-21 started at 20:10 UTC,
+`.ci/run` on a fresh clone of commit ffd4575 with an empty HOME, which
 ran `make test` and so `signoff run` on `signoff/argkmod.toml` and
 `signoff/ota_ctov.toml` on the 8 cores of this machine. The C-to-V
 amplifier is the extracted layout in every bench, and the other blocks
 are schematics with junction areas and estimated wire loads. Model
 figures come from the error model with the block parameters of the same
-corner, which the `model` bench simulates first. `signoff/argkmod.toml` ended SIGNOFF PASS with all 25 items of the specification met and its three planted faults caught, and `signoff/ota_ctov.toml` SIGNOFF PASS. The CPU
-time is that of one run, read by ps inside the whole-readout decks, by
-the command benches for their own simulations, otherwise the elapsed
-time of the run with one run a core.
+corner, which the `model` bench simulates first. `signoff/argkmod.toml`
+ended SIGNOFF PASS with all 26 items of the specification and the
+project met and its three planted faults caught, and
+`signoff/ota_ctov.toml` SIGNOFF PASS. The CPU time is that of one run,
+read by ps inside the whole-readout decks, by the command benches for
+their own simulations, otherwise the elapsed time of the run with one
+run a core.
 
 | Row | Limit | Figure | Corner | Source | Status | Bench | CPU a run |
 |---|---|---|---|---|---|---|---|
-| function_typical, bitstream mean error | at most 0.02 FS | 0 FS (input 0.25 FS, 7.5 fF mismatch, code +30) | typical | transistors | met | `loop_typical` | 1362 s |
-| bitstream_mean | at most 0.02 FS | 0 / 0 / 0 FS (input -0.1875 FS, codes +30 / -27 / +33) | typical / slow / fast | transistors | met | `loop` | 1357 to 1400 s |
+| function_typical, bitstream mean error | at most 0.02 FS | 0 FS (input 0.25 FS, 7.5 fF mismatch, code +30) | typical | transistors | met | `loop_typical` | 1514 s |
+| bitstream_mean | at most 0.02 FS | 0.00625 / 0.00625 / 0.00625 FS (input -0.9 FS, codes +30 / -27 / +33, first window after the start-up) | typical / slow / fast | transistors | met | `loop` | 1723 to 1786 s |
+| bitstream_mean_large (own) | at most 0.02 FS | 0.00625 / 0.00625 / 0.00625 FS (worst of 14 / 14 / 13 windows) | typical / slow / fast | transistors | met | `loop` | |
 | wrong_decisions (own) | 0 | 0 in every loop run | all | transistors | met | `loop`, `loop_typical` | |
-| ctov_settling | at most 0.1 % | 7.5e-6 / 6.1e-6 / 8.1e-5 % | typical / slow / fast | transistors | met | `ctov_settle` | 36 s on average |
-| ctov_settling_mismatch | at least 39 of 40 | 40 of 40, worst 2.9e-4 % | slow, 40 runs | transistors | met | `ctov_settle` | |
-| noise (estimate) | at most 4 aF/rtHz | 2.20 aF/rtHz | typical | transistors, .noise | met | `noise` | 27 s |
-| power, logic included | at most 0.6 mW | 0.279 mW (analog 0.258, logic 0.022) | typical | transistors | met | `power` | 3253 s |
-| offset_suppression | at least 32 dB | 44.4 / 47.3 / 49.2 dB | typical / slow / fast | model | met | `model` | 200 s on average |
+| ctov_settling | at most 0.1 % | 6.1e-6 / 4.7e-6 / 6.4e-5 % | typical / slow / fast | transistors | met | `ctov_settle` | 32 s on average |
+| ctov_settling_mismatch | at least 39 of 40 | 40 of 40, worst 5.8e-5 % | slow, 40 runs | transistors | met | `ctov_settle` | |
+| noise (estimate) | at most 4 aF/rtHz | 2.20 aF/rtHz | typical | transistors, .noise | met | `noise` | 36 s |
+| power, logic included | at most 0.6 mW | 0.280 mW (analog 0.258, logic 0.022) | typical | transistors | met | `power` | 1693 s |
+| offset_suppression | at least 32 dB | 47.7 / 46.6 / 52.8 dB | typical / slow / fast | model | met | `model` | 267 s on average |
 | model_agreement | at most 3 % | 0.16 / 0.05 / 0.02 % | typical / slow / fast | model against transistors | met | `model` | |
-| logic_bench | 0 failures | 0 in 15 cases, 960,152 cycles | | Icarus | met | `logic` | 80 s |
+| logic_bench | 0 failures | 0 in 15 cases, 960,152 cycles | | Icarus | met | `logic` | 77 s |
 | logic_reset | 0 unknown outputs | 0 | | Icarus | met | `logic` | |
-| setup_slack | at least 0 ns | 8.58 ns | slow Liberty, 5 % derate | routed logic | met | `flow` | 548 s |
+| setup_slack | at least 0 ns | 8.58 ns | slow Liberty, 5 % derate | routed logic | met | `flow` | 518 s |
 | hold_slack | at least 0 ns | 0.082 ns | fast Liberty, 5 % derate | routed logic | met | `flow` | |
 | route_violations | 0 | 0 (1077 cells, 102 flip-flops) | | routed logic | met | `flow` | |
-| ctov_stability | at least 60 deg | 103.6 / 104.6 / 102.1 deg | typical / slow / fast | transistors | met | `stability` | 60 s on average |
+| ctov_stability | at least 60 deg | 103.6 / 104.6 / 102.1 deg | typical / slow / fast | transistors | met | `stability` | 70 s on average |
 | integrator_stability | at least 60 deg | 79.5 / 82.1 / 74.4 deg | typical / slow / fast | transistors | met | `stability` | |
 | compensator_stability | at least 60 deg | 103.6 / 104.6 / 102.8 deg | typical / slow / fast | transistors | met | `stability` | |
 | cmfb_stability | at least 45 deg | 71.0 / 72.3 / 69.0 deg | typical / slow / fast | transistors | met | `stability` | |
 | ctov_1a_stability (own) | at least 60 deg | 88.2 / 91.9 / 84.6 deg | typical / slow / fast | transistors | met | `stability` | |
 | integrator_1a_stability (own) | at least 60 deg | 88.3 / 93.0 / 85.1 deg | typical / slow / fast | transistors | met | `stability` | |
 | compensator_1a_stability (own) | at least 60 deg | 86.2 / 91.9 / 79.7 deg | typical / slow / fast | transistors | met | `stability` | |
-| startup | at most 40 us | 18.0 / 18.0 / 14.0 us | typical / slow / fast | transistors | met | `startup` | 39 s on average |
-| clock_loss (own) | at most 0.1 d0 | 0.0049 d0 | fast | transistors | met | `clock_loss` | 197 s |
+| startup | at most 40 us | 18.0 / 18.0 / 14.0 us | typical / slow / fast | transistors | met | `startup` | 36 s on average |
+| clock_loss (own) | at most 0.1 d0 | 0.0049 d0 | fast | transistors | met | `clock_loss` | 198 s |
 | odac_lsb (own) | 0.2375 to 0.2625 fF | 0.2510 fF (0.2742 at slow, 0.2269 at fast) | typical | transistors | met | `model` | |
-| comparator_offset (stretch) | sigma at most 10 mV | 1.73 mV | typical, 40 runs | transistors | met | `comparator` | 10 s on average |
-| odac_dmod_shift (stretch) | within +-20 aF | -0.025 to +0.200 aF | slow, 4 runs | transistors | met | `odac` | 132 s on average |
-| unity_settling (`ota_ctov`) | at most 0.1 % | 4.2e-9 / 3.7e-8 / 5.6e-9 % | typical / slow / fast | extracted | met | `ota_unity` | 15 s on average |
+| comparator_offset (stretch) | sigma at most 10 mV | 1.73 mV | typical, 40 runs | transistors | met | `comparator` | 8 s on average |
+| odac_dmod_shift (stretch) | within +-20 aF | -0.100 to +0.205 aF | slow, 4 runs | transistors | met | `odac` | 120 s on average |
+| unity_settling (`ota_ctov`) | at most 0.1 % | 4.2e-9 / 3.7e-8 / 5.6e-9 % | typical / slow / fast | extracted | met | `ota_unity` | 14 s on average |
 | DRC and LVS of `ota_ctov` | clean, match | 0 errors, 44 devices and 15 ports match | | layout | met | `signoff/ota_ctov.toml` | |
 
 Four planted faults are judged: `ctov_tail_units` (C-to-V tail at a
 sixth of its current, row ctov_settling), `odac_unit_side` (the ODAC
 unit typed 0.45 um, row odac_lsb of the model bench; a run of the model
-bench at typical on a patched copy, started at 21:55 UTC, also read a
-suppression of 2.4 dB),
-`offset_sign` (the offset logic subtracts its update, row logic_bench)
-and, in `signoff/ota_ctov.toml`, `pair_wrong_drain` (two fingers of
-the input pair on the wrong drain, LVS). Run A caught all four.
+bench at typical on a patched copy, started at 21:55 UTC on 2026-12-20,
+also read a suppression of 2.4 dB), `offset_sign` (the offset logic
+subtracts its update, row logic_bench) and, in `signoff/ota_ctov.toml`,
+`pair_wrong_drain` (two fingers of the input pair on the wrong drain,
+LVS). Run B caught all four.
 
-The whole-readout runs also print the largest proof-mass excursion after
-the warm-up (3.3 to 7.1 nm), the VCMI shift between cycles with DMOD low
-and high and the number of clock-loss guard trips (0). The model bench
-runs the loop model on the inputs of the same benches, with the code
-preset as they do, and gives the same mean error (0 FS at every corner)
-with a mass excursion of 4.3 / 3.8 / 8.0 nm at typical / slow / fast
-(transistors 3.3 / 4.4 / 3.4 nm) and 7.6 nm for `loop_typical`
-(transistors 7.1 nm). The model's C-to-V gain is 1.688 / 1.540 /
-1.860 mV/fF against 1.686 / 1.540 / 1.859 mV/fF from the transistors of
-the odac deck; its maximum stable input is at least 0.98 FS (63/64, the
-largest step tried) at every corner, and a 1 g step after convergence
-moves the code by 0.49 / 0.53 / 0.45 LSB. With the offset DAC at code 0
-and the mass centred, the C-to-V offset is -0.079 / -0.075 / -0.081 fF,
-and four slow mismatch runs spread it from -0.24 to +0.39 fF.
+The `loop` bench runs at -0.9 FS, where a 1% shortfall of the feedback
+impulse moves the mean by 0.009 FS. The mass starts centred, the input
+rises from cycle 4 to cycle 12, and every 128-cycle window is judged
+that starts after the first reversal once the input is whole (cycle 31
+or 32), and not before cycle 24. The whole-readout runs also print the
+feedback impulse of each cycle against VREF across the gap for 1 us:
+0.9989 / 1.0014 / 0.9982 at typical / slow / fast, a full scale of
+7.991 / 8.011 / 7.986 g. They print the largest proof-mass excursion
+after the start-up (4.4 to 5.0 nm at -0.9 FS, 1.6 nm in
+`loop_typical`), the VCMI shift between cycles with DMOD low and high
+and the number of clock-loss guard trips (0). The loop model fed the
+same bits, the same input ramp and the impulse of the run stays within
+0.06 nm of the transistors' mass over 30 cycles in every loop run.
 
-The run used 13,238 s of CPU (user and system) for `signoff/argkmod.toml`
-and 87 s for `signoff/ota_ctov.toml`, 222 core-minutes in all, against
-the 180 that the plan allows so that CI fits 120 minutes on a machine
-with 2 cores. The table below gives each bench's share against the
-budget of the plan, in the elapsed times that `make signoff` prints for
-each run, which run above the CPU time because the runs shared the
-cores.
+The model bench runs the loop model on the inputs of the same benches,
+with the code preset as they do and the feedback impulse that its own
+six-cycle deck measures at the corner (0.9990 / 1.0017 / 0.9982). It
+gives 0.00625 FS in the first window and 0.009375 FS in the worst of
+18 / 18 / 22 windows at -0.9 FS, and 0 FS for `loop_typical`. Its own
+start-up differs from the transistors' bit for bit, and its mass
+excursion after it is 9.8 / 10.1 / 16.5 nm. The model's C-to-V gain is
+1.688 / 1.540 / 1.860 mV/fF against 1.686 / 1.540 / 1.859 mV/fF from
+the transistors of the odac deck; its maximum stable input is at least
+0.98 FS (63/64, the largest step tried) at every corner, and a 1 g step
+after convergence moves the code by 0.37 / 0.47 / 0.49 LSB. With the
+offset DAC at code 0 and the mass centred, the C-to-V offset is -0.079
+/ -0.075 / -0.081 fF, and four slow mismatch runs spread it from -0.24
+to +0.39 fF.
+
+The run used 13,031 s of CPU (user and system) for
+`signoff/argkmod.toml` and 84 s for `signoff/ota_ctov.toml`, 219
+core-minutes in all, against the 180
+that the plan allows so that CI fits 120 minutes on a machine with 2
+cores; the whole of `.ci/run` took 40 minutes on 8 cores. The table
+below gives each bench's share against the budget of the plan, in the
+elapsed times that `make signoff` prints for each run, which run above
+the CPU time because the runs shared the cores.
 
 | Bench | Runs | Core-minutes | Budget |
 |---|---|---|---|
-| `loop`, `loop_typical` | 4 | 95.0 | 80 |
-| `power` | 1 | 54.2 | 15 |
-| `ctov_settle` | 43 | 25.5 | 25 |
-| `model` | 3 | 10.0 | 12 |
-| `flow` | 1 | 9.9 | 8 |
-| `comparator` | 40 | 6.9 | 8 |
-| planted faults | 4 | 3.7 | 15 |
-| `noise`, `stability`, `startup`, `clock_loss`, `odac`, `logic`, `ota_unity` | 16 | 19.6 | 15 |
+| `loop`, `loop_typical` | 4 | 113.1 | 85 |
+| `power` | 1 | 28.2 | 15 |
+| `ctov_settle` | 43 | 23.1 | 22 |
+| `model` | 3 | 13.4 | 15 |
+| `flow` | 1 | 8.6 | 10 |
+| `odac` | 4 | 8.0 | 8 |
+| `comparator` | 40 | 5.6 | 7 |
+| planted faults | 4 | 3.9 | 8 |
+| `noise`, `stability`, `startup`, `clock_loss`, `logic`, `ota_unity` | 12 | 11.2 | 10 |
 
-The power bench now simulates 102 flip-flops and 673 cells of logic on
-transistors over one cycle, in preset mode, and that run alone took 54
-minutes (design note 49). The loop runs took 1357 to 1400 s each against
-1151 to 1231 s in the CI run of 19:07 UTC before the offset loop, with
-the same number of time points; the larger logic in their XSPICE netlist
-and the load of the machine were not told apart. The overrun stands in
-`signoff/pending` as `cpu_budget`.
+The loop runs have 173 cycles since the bench moved to -0.9 FS, against
+153, and took 1723 to 1786 s each (design note 62). The power bench
+solves its logic run with KLU, which took it from 3253 s in the CI run
+of 2026-12-20 at 23:00 UTC to 1693 s (design note 49). The overrun
+stands in `signoff/pending` as `cpu_budget`.
 
 ## 4 Use
 
