@@ -171,7 +171,14 @@ VREF squared over 1 us, read in the same runs. The maximum stable input
 is the largest input tried, 63/64 FS: from its open-loop deflection, a
 model run of 768 cycles keeps its mean within one count of a 128-cycle
 mean and the mass within 0.1 d0 at every corner, with the feedback
-impulse that the model bench measures at that corner. The convergence
+impulse that the model bench measures at that corner. The C-to-V
+settling error is read with the sense phase stretched to 1.75 us,
+against a straight line fitted to the held output from 1.1 to 1.55 us
+after the mass step, so the comparator strobe and the slow drift from
+switch leakage are left out. The drift follows the signal and is
+largest at the fast corner (about 0.12 mV/us, design note 17), so it
+acts as a change of C-to-V gain, and the C-to-V gain row, read 5 ns
+before the strobe of the real sense phase, contains it. The convergence
 time is the time from code 0 after which the period mean of the
 residual stays within 188 aF, 32 dB of 7.5 fF.
 

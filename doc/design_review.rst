@@ -300,3 +300,11 @@ README.
        VREF into 3R (design note 62).
      - ``loop`` (bitstream_mean_large)
      - done (run B)
+   * - DS1
+     - The datasheet gave the C-to-V settling error without what it is
+       read against.
+     - low
+     - Section 5 states the stretched phase, the fitted line, and that the
+       leakage drift is part of the C-to-V gain.
+     - datasheet
+     - done
