@@ -106,7 +106,7 @@ def figures(folder, vdd):
     errors = measure.window_errors(bits, log["accel_fs"], first, counted)
     mean = measure.mean_fs(measure.window(bits, first, counted))
 
-    # feedback impulse of each cycle after the warm-up
+    # feedback impulse of each cycle after the start-up
     impulse = measure.cycle_impulses(time, wave, vdd, log["vref_v"], bit_edges[first], BIT_AFTER_SENSE)
 
     # decisions against the comparator input at each strobe
