@@ -104,6 +104,12 @@ def figures(folder, vdd):
     reversal = full + measure.first_reversal(bits[full:], log["accel_fs"])
     first = max(warmup, reversal + 1)
     errors = measure.window_errors(bits, log["accel_fs"], first, counted)
+
+    # a start-up that leaves fewer than half the windows of the run would
+    # judge too few places of the minority bit
+    planned = len(bits) - warmup - counted + 1
+    if 2 * len(errors) < planned:
+        raise measure.MeasureError(f"the start-up ends in cycle {first} and leaves {len(errors)} of {planned} windows")
     mean = measure.mean_fs(measure.window(bits, first, counted))
 
     # feedback impulse of each cycle after the start-up

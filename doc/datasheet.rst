@@ -83,11 +83,11 @@ alternates every 512 cycles while MOD_EN is high.
 A cycle is 32 ticks of the 8 MHz clock. The phase logic decodes a tick
 counter into eleven lines, and ``phase_drv`` buffers them with a
 break-before-make delay so that phases sharing a node never overlap. The
-electrode ground lines rise 10 to 14 ns late, so the electrode pulled in
-phase 2 holds VREF that long into 3R. The hold returns the part of the
-feedback impulse that the routing of the sensor takes at the start of
-the phase, so that full scale is 8 g. The phases of one cycle are listed
-below.
+electrode ground lines rise 10 to 14 ns late (design note 62), so the
+electrode pulled in phase 2 holds VREF that long into 3R. The hold
+returns the part of the feedback impulse that the routing of the sensor
+takes at the start of the phase, so that full scale is 8 g. The phases
+of one cycle are listed below.
 
 =====  ========  ============================================================
 Phase  Ticks     Action
@@ -304,9 +304,10 @@ Logic outputs           each line through the 1 kOhm drive of a standard cell
 Full scale depends on the routing of the sensor. The gap voltage follows
 the pad with a lag of about 2 RP C0, 10 ns for the bench sensor, and the
 hold of the ground lines is sized to return what that lag takes. In the
-loop model each nanosecond of 2 RP C0 above 10 ns lowers full scale by
-0.08%, so a sensor with 10 kOhm of routing at each node has a full scale
-0.8% below 8 g.
+loop model, with the hold that gives the bench sensor an exact impulse,
+each nanosecond of 2 RP C0 above 10 ns lowers full scale by 0.08%
+(``tests/test_model.py`` checks it), so a sensor with 10 kOhm of routing
+at each node has a full scale 0.8% below 8 g.
 
 The one-sided pull-in voltage of the bench sensor is 0.96 V, below VREF,
 so the clock-loss guard must stay connected: a clock stopped in phase 2
@@ -351,7 +352,7 @@ those supplies, and with one nominal extraction of the routing.
 
 Runs of the whole readout can stop in ngspice when a Newton step sends a
 node of the kit's MOS model to NaN. The benches avoid the known cases
-(design notes 22, 27, 42, 44 and 47), and every run of the sign-off
+(design notes 22, 27, 42, 44, 47 and 62), and every run of the sign-off
 reaches its end. At the two crossings of the fast process with the
 opposite supply and passives, outside the locked corners, the ``odac``
 bench still stops (design note 46); every other bench ends there and

@@ -183,17 +183,25 @@ class LoopPostTest(unittest.TestCase):
         # the first zero once the input is whole ends the start-up; a zero
         # before it does not count, and no window starts before the warm-up
         run = {key: np.array(value) for key, value in self.model.items()}
-        run["bits"][:WARMUP + 1] = 1
+        run["bits"][:WARMUP] = 1
         run["bits"][FULL - 1] = 0
-        run["bits"][WARMUP + 1] = 0
+        run["bits"][WARMUP] = 0
         figures = self.figures(run)
-        self.assertEqual((figures["first_reversal"], figures["first_window"]), (WARMUP + 1, WARMUP + 2))
-        self.assertEqual(figures["windows"], CYCLES - WARMUP - 2 - COUNTED + 1)
-        signs = 2 * run["bits"][WARMUP + 2:WARMUP + 2 + COUNTED] - 1
+        self.assertEqual((figures["first_reversal"], figures["first_window"]), (WARMUP, WARMUP + 1))
+        self.assertEqual(figures["windows"], CYCLES - WARMUP - 1 - COUNTED + 1)
+        signs = 2 * run["bits"][WARMUP + 1:WARMUP + 1 + COUNTED] - 1
         self.assertAlmostEqual(figures["mean_error_fs"], abs(np.mean(signs) - 0.25))
-        run["bits"][WARMUP + 1] = 1
+        run["bits"][WARMUP] = 1
         run["bits"][FULL] = 0
         self.assertEqual(self.figures(run)["first_window"], WARMUP)
+
+    def test_start_up_that_leaves_too_few_windows_fails(self):
+        # the run plans three windows; a start-up that leaves one fails
+        run = {key: np.array(value) for key, value in self.model.items()}
+        run["bits"][:WARMUP + 1] = 1
+        run["bits"][WARMUP + 1] = 0
+        with self.assertRaises(measure.MeasureError):
+            self.figures(run)
 
     def test_start_up_past_the_run_fails(self):
         run = {key: np.array(value) for key, value in self.model.items()}

@@ -95,6 +95,13 @@ class ImpulseTest(unittest.TestCase):
         self.assertAlmostEqual(second, 2 * first, delta=1e-9)
         self.assertAlmostEqual(self.ratio(-10e-9) - base, -0.01, delta=1e-9)
 
+    def test_routing_of_another_sensor(self):
+        # with the hold that makes the bench sensor exact, each ns of
+        # 2 RP C0 above 10 ns takes about 0.08% of full scale
+        readout = replace(loop.Readout(), feedback_hold=loop.hold_for_impulse(loop.Sensor(), loop.Readout(), 1.0))
+        for rp, loss in [(7.5e3, 0.0041), (10e3, 0.0081)]:
+            self.assertAlmostEqual(1 - self.ratio(readout.feedback_hold, loop.Sensor(rp=rp)), loss, delta=0.0002)
+
     def test_hold_for_impulse(self):
         sensor, readout = loop.Sensor(), loop.netlist_readout(1.2)
         for ratio, sign in [(1.003, 1), (0.985, -1), (1.0, 1)]:

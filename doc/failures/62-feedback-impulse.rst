@@ -14,15 +14,17 @@ VREF across the gap for 1 us (the same runs), so full scale was 7.92 to
 7.93 g instead of 8 g. The electrode reaches VREF through the
 break-before-make gap, the switch and the 2 x 5 kOhm routing of the
 sensor at the electrode and at the mass, with 1 pF of element between
-them. A ten-cycle run of the whole readout at rest lost 20 ns of VREF^2
-in phase 2 and got 11 ns back from the discharge in 3R, 2.9 ns of it
-from the gap before the ground switch closes. The loop model has the
-same lag (2 RP C0 = 10 ns) and gives 0.9919, with windows of 0.022 FS at
--0.9 FS as well.
+them. A ten-cycle run of the whole readout at rest (``signoff sim`` at
+typical, 17:47 UTC, of the deck that became ``bench/impulse.sp``) lost
+20 ns of VREF^2 in phase 2 and got 11 ns back from the discharge in 3R,
+2.9 ns of it from the gap before the ground switch closes. The loop
+model has the same lag (2 RP C0 = 10 ns) and gives 0.9919, with windows
+of 0.022 FS at -0.9 FS as well.
 
-Fix: the electrode ground lines egp and egn rise late. Their drivers take
-0.3u/9u pull-ups instead of 0.3u/3u, so an electrode that leaves VREF at
-tick 24 floats at VREF for 11 ns (14 at slow, 10 at fast) before it is
+Fix: the electrode ground lines egp and egn rise late. Their drivers
+take 0.3u/9u pull-ups instead of 0.3u/3u, so an electrode that leaves
+VREF at tick 24 floats at VREF for 11 ns (14 at slow, 10 at fast, in
+ten-cycle runs at rest of the same deck at 18:09 UTC) before it is
 grounded, and that hold returns the lost impulse. The same hold floats
 the unpulled electrode at its 1B level at tick 16 and both electrodes at
 VDD after 3K, which changes the impulse by a few hundredths of a percent
@@ -32,10 +34,10 @@ with impulses of 0.9989, 1.0014 and 0.9982 at typical, slow and fast.
 
 Tried first: a hold from the kit's rppd and MIM (27 kOhm and 0.5 pF in
 the pull-up of the driver) gave 0.9981, 0.9989 and 0.9960 in ten-cycle
-runs at rest, and 34 kOhm gave 1.0006, 1.0025 and 0.9972. It spread no
-less over the corners than the long pull-up, which needs no new part.
-Pull-ups of 12u and 10u gave 1.0027 / 1.0048 / 0.9999 and 1.0003 /
-1.0032 / 0.9994.
+runs of that deck between 17:50 and 18:06 UTC, and 34 kOhm gave 1.0006,
+1.0025 and 0.9972. It spread no less over the corners than the long
+pull-up, which needs no new part. Pull-ups of 12u and 10u gave 1.0027 /
+1.0048 / 0.9999 and 1.0003 / 1.0032 / 0.9994.
 
 Two more faults showed on the way. Runs at slow stopped on a Newton step
 to NaN (design note 22) 11 ns after the clock edges of ticks 24 and 31,
@@ -52,8 +54,8 @@ The changed step sequence also stopped one of the 40 slow mismatch runs
 of ``ctov_settle`` (sample 38) at the comparator strobe of 8.375 us, in
 the CI run of 2026-12-21 started at 19:25 UTC. That bench now ends at
 8.35 us, after its fit window and before the strobe, and its 43 runs
-then finished in ``signoff sim signoff/argkmod.toml ctov_settle`` started
-at 20:06 UTC (40 of 40 settled).
+then finished in ``signoff sim signoff/argkmod.toml ctov_settle``
+started at 20:06 UTC (40 of 40 settled).
 
 Cost: each ``loop`` run has 173 cycles instead of 153, and took 1883 to
 1949 s of CPU with seven whole-readout runs sharing the eight cores.
